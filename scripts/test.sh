@@ -1,0 +1,30 @@
+#!/bin/sh
+# Build, test and sign off
+set -eu
+status=0
+
+# Build the netlists from source
+echo "== build"
+make netlists
+
+# Test the benches' own measurements
+echo "== measurement tests"
+python3 tests/test_measures.py
+
+# Run the whole sign-off of each configuration
+for config in signoff/*.toml; do
+  case $config in *.limits.toml) continue ;; esac
+  echo "== signoff run $config"
+  log=build/signoff.$(basename "$config" .toml).log
+  if signoff run "$config" 2>&1 | tee "$log"; then :; else status=1; fi
+  verdict=$(tail -n 1 "$log")
+  case $verdict in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "sign-off of $config did not pass: $verdict"; status=1 ;;
+  esac
+done
+
+# Print what is still open
+echo "== signoff/pending"
+cat signoff/pending
+exit $status

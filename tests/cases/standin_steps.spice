@@ -1,0 +1,7 @@
+* Stand-in for rld_top: vout steps with known time constants
+* Parameters: step_low step_high t_up tau_rise t_down tau_fall
+
+.subckt rld_top vddh vddl vss vin vout iref clk rst_n en mode ready
+vout_model vout vss exp({step_low} {step_high} {t_up} {tau_rise} {t_down} {tau_fall})
+vready ready vss 0
+.ends rld_top

@@ -1,0 +1,222 @@
+# Tests of the benches' own measurements
+#
+# Each test runs a real bench deck with the IP replaced by a stand-in whose
+# answer is known (tests/cases), and checks the figures the deck prints.
+
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+MODELS = os.path.join(PDK, "libs.tech", "ngspice", "models")
+OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
+STDCELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
+TIMEOUT_S = 600
+
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+CHECKPOINT = re.compile(r"^checkpoint (\w+): (pass|FAIL)")
+
+
+def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap=None):
+    """Run benches/BENCH.spice at tt with CELL replaced by a stand-in.
+
+    swap names the include that the stand-in replaces (default: the IP's
+    top level). Returns (figures, checkpoints, log)."""
+    swap = swap or "spice/rld_top.spice"
+    with open(os.path.join(ROOT, "benches", bench + ".spice")) as deck_file:
+        lines = deck_file.read().splitlines()
+
+    # Replace the swapped include by the stand-in, make the rest absolute
+    body = []
+    swapped = False
+    for line in lines[1:]:
+        match = re.match(r"^\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and match.group(1) == swap:
+            line = ".include " + os.path.join(ROOT, "tests", "cases", standin)
+            swapped = True
+        elif match and not os.path.isabs(match.group(1)):
+            line = ".include " + os.path.join(ROOT, match.group(1))
+        body.append(line)
+    if not swapped:
+        raise AssertionError(f"{bench}: no '.include {swap}' to replace")
+
+    # Supply what signoff would: models, kit cells, temperature, parameters
+    header = [
+        f".lib {MODELS}/cornerMOSlv.lib mos_tt",
+        f".lib {MODELS}/cornerMOShv.lib mos_tt",
+        f".lib {MODELS}/cornerRES.lib res_typ",
+        f".lib {MODELS}/cornerCAP.lib cap_typ",
+        f".include {STDCELLS}",
+        ".option seed=1 method=gear reltol=1e-4",
+        ".temp 27",
+        f".param vdd={vdd} vddl={vddl}",
+    ]
+    header += [f".param {name}={value}" for name, value in params.items()]
+    deck = "\n".join([lines[0]] + header + body) + "\n"
+
+    with tempfile.TemporaryDirectory(prefix="rld_measure_") as folder:
+        with open(os.path.join(folder, ".spiceinit"), "w") as init:
+            init.write("set num_threads=1\n")
+            for model in sorted(os.listdir(OSDI)):
+                if model.endswith(".osdi"):
+                    init.write(f"osdi {os.path.join(OSDI, model)}\n")
+        with open(os.path.join(folder, "run.sp"), "w") as run_file:
+            run_file.write(deck)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=folder)
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
+                                capture_output=True, text=True, timeout=TIMEOUT_S)
+    log = result.stdout + result.stderr
+    if result.returncode != 0:
+        raise AssertionError(f"{bench}: ngspice exited {result.returncode}\n{log[-3000:]}")
+
+    figures = {}
+    checkpoints = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = match.group(2)
+        match = CHECKPOINT.match(line.strip())
+        if match:
+            checkpoints[match.group(1)] = match.group(2)
+    return figures, checkpoints, log
+
+
+def number(figures, name):
+    """A printed figure as a number; a failure or a missing figure raises."""
+    if name not in figures:
+        raise AssertionError(f"figure {name} was not printed")
+    return float(figures[name])
+
+
+class Measures(unittest.TestCase):
+
+    def assertNear(self, value, expected, relative):
+        self.assertLessEqual(abs(value - expected), relative * abs(expected),
+                             f"{value} is not within {relative:.0%} of {expected}")
+
+    # Settling: exponential steps whose time to 1 mV is tau * ln(0.8 V / 1 mV)
+    def test_settle_fast_known_times(self):
+        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
+            step_low=0.8, step_high=1.6, t_up="2.005u", tau_rise="40n",
+            t_down="3.505u", tau_fall="20n"))
+        self.assertNear(number(figures, "t_rise_ns"), 40 * math.log(800), 0.02)
+        self.assertNear(number(figures, "t_fall_ns"), 20 * math.log(800), 0.02)
+
+    def test_settle_fast_edges_not_swapped(self):
+        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
+            step_low=0.8, step_high=1.6, t_up="2.005u", tau_rise="20n",
+            t_down="3.505u", tau_fall="40n"))
+        self.assertNear(number(figures, "t_rise_ns"), 20 * math.log(800), 0.02)
+        self.assertNear(number(figures, "t_fall_ns"), 40 * math.log(800), 0.02)
+
+    def test_settle_fast_flat_output_fails(self):
+        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
+            step_low=0.8, step_high=0.8, t_up="2.005u", tau_rise="40n",
+            t_down="3.505u", tau_fall="20n"))
+        self.assertEqual(figures.get("t_rise_ns"), "failed")
+        self.assertEqual(figures.get("t_fall_ns"), "failed")
+
+    def test_settle_lp_known_times(self):
+        figures, _, _ = run_bench("settle_lp", "standin_steps.spice", dict(
+            step_low=0.8, step_high=1.6, t_up="4.005u", tau_rise="200n",
+            t_down="9.005u", tau_fall="100n"))
+        self.assertNear(number(figures, "t_rise_ns"), 200 * math.log(800), 0.02)
+        self.assertNear(number(figures, "t_fall_ns"), 100 * math.log(800), 0.02)
+
+    # Wake: enable's 50% point is near 200.5 ns, past the bench buffer
+    def test_wake_known_times(self):
+        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
+            bump="5m", t_pre="500n", t_start="700n", tau_wake="50n", t_ready="1u"))
+        self.assertNear(number(figures, "t_wake_ns"), 700 + 50 * math.log(1600) - 201.1, 0.01)
+        self.assertNear(number(figures, "t_ready_ns"), 1000.5 - 201.1, 0.01)
+        self.assertNear(number(figures, "vout_bias_mv"), 5.0, 0.02)
+
+    def test_wake_doubled_time_constant(self):
+        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
+            bump="10m", t_pre="500n", t_start="700n", tau_wake="100n", t_ready="1u"))
+        self.assertNear(number(figures, "t_wake_ns"), 700 + 100 * math.log(1600) - 201.1, 0.01)
+        self.assertNear(number(figures, "vout_bias_mv"), 10.0, 0.02)
+
+    def test_wake_without_ready_fails(self):
+        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
+            bump="5m", t_pre="500n", t_start="700n", tau_wake="50n", t_ready="10u"))
+        self.assertEqual(figures.get("t_ready_ns"), "failed")
+
+    # Supply pins: power and current from known sources, signs included
+    def test_power_known_value(self):
+        figures, _, _ = run_bench("power", "standin_supply.spice", dict(
+            i_high="300u", i_low="10u", t_ready="1u", t_down="10u"))
+        self.assertNear(number(figures, "p_fast_mw"), 3.3 * 0.300 + 1.2 * 0.010, 0.01)
+
+    def test_power_counts_each_supply(self):
+        figures, _, _ = run_bench("power", "standin_supply.spice", dict(
+            i_high="10u", i_low="300u", t_ready="1u", t_down="10u"))
+        self.assertNear(number(figures, "p_fast_mw"), 3.3 * 0.010 + 1.2 * 0.300, 0.01)
+
+    def test_power_never_ready_fails(self):
+        figures, _, _ = run_bench("power", "standin_supply.spice", dict(
+            i_high="300u", i_low="10u", t_ready="3u", t_down="10u"))
+        self.assertEqual(figures.get("p_fast_mw"), "failed")
+
+    def test_pd_known_current(self):
+        figures, _, _ = run_bench("pd", "standin_supply.spice", dict(
+            i_high="0.3u", i_low="0.2u", t_ready="1u", t_down="1.8u"))
+        self.assertNear(number(figures, "i_pd_ua"), 0.5, 0.01)
+
+    def test_pd_sign_of_a_returned_current(self):
+        figures, _, _ = run_bench("pd", "standin_supply.spice", dict(
+            i_high="0.6u", i_low="-0.2u", t_ready="1u", t_down="1.8u"))
+        self.assertNear(number(figures, "i_pd_ua"), 0.4, 0.01)
+
+    def test_pd_ready_never_falls_fails(self):
+        figures, _, _ = run_bench("pd", "standin_supply.spice", dict(
+            i_high="0.3u", i_low="0.2u", t_ready="1u", t_down="20u"))
+        self.assertEqual(figures.get("i_pd_ua"), "failed")
+
+    def test_powerup_known_current(self):
+        figures, _, _ = run_bench("powerup", "standin_supply.spice", dict(
+            i_high="0.4u", i_low="5u", t_ready="10u", t_down="20u"))
+        self.assertNear(number(figures, "i_vddh_ua"), 0.4, 0.01)
+
+    # Frame: a driver that follows vin, then one fault at a time
+    FRAME_GOOD = dict(r_follow="2k", t_open="16.05u", t_close="18.3u",
+                      i_high="0.3u", t_ready4="21.5u")
+
+    def frame(self, **changes):
+        params = dict(self.FRAME_GOOD)
+        params.update(changes)
+        figures, checkpoints, _ = run_bench("frame", "standin_frame.spice", params)
+        self.assertEqual(len(checkpoints), 13, f"checkpoints printed: {checkpoints}")
+        failed = sorted(name for name, verdict in checkpoints.items() if verdict == "FAIL")
+        return number(figures, "errors"), failed
+
+    def test_frame_good_driver_passes(self):
+        errors, failed = self.frame()
+        self.assertEqual((errors, failed), (0, []))
+
+    def test_frame_ready_before_settled(self):
+        errors, failed = self.frame(t_ready4="18.35u")
+        self.assertEqual((errors, failed), (1, ["wake_low_power"]))
+
+    def test_frame_output_not_isolated(self):
+        errors, failed = self.frame(t_open="30u", t_close="31u")
+        self.assertEqual((errors, failed), (1, ["off_isolation"]))
+
+    def test_frame_current_while_off(self):
+        errors, failed = self.frame(i_high="2u")
+        self.assertEqual((errors, failed), (1, ["off_current"]))
+
+    def test_frame_slow_steps(self):
+        errors, failed = self.frame(r_follow="30k")
+        self.assertEqual((errors, failed), (2, ["step_fast_down", "step_fast_up"]))
+
+
+if __name__ == "__main__":
+    print("Running the measurement tests (ngspice, one thread, tt models)")
+    program = unittest.main(exit=False, verbosity=2)
+    sys.exit(0 if program.result.wasSuccessful() else 1)
