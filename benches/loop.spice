@@ -62,7 +62,9 @@ let ugf_fast_hz = -1
 let phase_fast_deg = 1
 meas ac ugf_fast_hz when mag_fast=0 fall=1
 meas ac phase_fast_deg find phase_fast when mag_fast=0 fall=1
-if ugf_fast_hz < 0
+* fail a loop that is positive feedback at 1 Hz
+let start_fast_deg = abs(phase_fast[0])
+if ugf_fast_hz < 0 or start_fast_deg > 90
   echo "ugf_fast_mhz = failed"
   echo "pm_fast_deg = failed"
 else
@@ -77,7 +79,9 @@ let ugf_lp_hz = -1
 let phase_lp_deg = 1
 meas ac ugf_lp_hz when mag_lp=0 fall=1
 meas ac phase_lp_deg find phase_lp when mag_lp=0 fall=1
-if ugf_lp_hz < 0
+* fail a loop that is positive feedback at 1 Hz
+let start_lp_deg = abs(phase_lp[0])
+if ugf_lp_hz < 0 or start_lp_deg > 90
   echo "ugf_lp_mhz = failed"
   echo "pm_lp_deg = failed"
 else

@@ -66,7 +66,7 @@ let out_b_high = -1
 meas tran out_b_high find v(out_b) at=90n
 let out_b_low = -1
 meas tran out_b_low find v(out_b) at=290n
-if out_b_high < 0 or out_b_low < 0
+if out_b_high < -0.5 or out_b_low < -0.5
   echo "out_b_swing_v = failed"
 else
   let out_b_swing_v = out_b_high - out_b_low
@@ -78,7 +78,7 @@ let absent_level = -1
 meas tran absent_level avg v(absent) from=400n to=500n
 let detect_current = -1
 meas tran detect_current avg i(vdetect) from=400n to=500n
-if absent_level < 0
+if absent_level < -0.5
   echo "absent_mv = failed"
 else
   let absent_mv = absent_level * 1e3

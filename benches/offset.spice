@@ -23,10 +23,17 @@ vlo lo 0 0
 .control
 set num_threads=1
 
-* read the output against the input at the operating point
-op
-let vos_mv = (v(out) - v(vin)) * 1000
-echo "vos_mv = $&vos_mv"
+* check that out follows vin, as a buffer's output must
+tf v(out) vin
+let follow = transfer_function
+if follow > 0.9 and follow < 1.1
+  * read the output against the input at the operating point
+  op
+  let vos_mv = (v(out) - v(vin)) * 1000
+  echo "vos_mv = $&vos_mv"
+else
+  echo "vos_mv = failed"
+end
 .endc
 
 .end

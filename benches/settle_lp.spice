@@ -2,22 +2,31 @@ Low-power settling of the reset-line driver
 .include spice/rld_top.spice
 .include benches/rld_harness.spice
 
-* IP and bench supplies
-vvddh vddh 0 {vdd}
-vvddl vddl 0 {vddl}
-vbench vbench 0 {vddl}
+* IP and bench supplies, up in 20 ns
+vvddh vddh 0 pwl(0 0 20n {vdd})
+vvddl vddl 0 pwl(0 0 20n {vddl})
+vbench vbench 0 pwl(0 0 20n {vddl})
 
 * Reset, then wake in low-power mode
 vrst rst_src 0 pwl(0 0 100n 0 102n {vddl})
 ven en_src 0 pwl(0 0 200n 0 202n {vddl})
 vmode mode_src 0 0
 
-* Steps 0.8 -> 1.6 V at 4 us and back at 9 us, 10 ns edges
-vsrc src 0 pwl(0 0.8 4u 0.8 4.01u 1.6 9u 1.6 9.01u 0.8)
+* Steps 0.8 -> 1.6 V at 3.5 us and back at 6.5 us, 10 ns edges
+vsrc src 0 pwl(0 0.8 3.5u 0.8 3.51u 1.6 6.5u 1.6 6.51u 0.8)
 
 .control
 save v(src) v(vout) v(ready)
-tran 1n 14u
+tran 0.2n 9.5u
+
+* Check the run reached its end with the driver ready before the first step
+let t_end = time[length(time) - 1]
+let t_ready = -1
+meas tran t_ready when v(ready)=0.6 rise=1
+let valid = t_end ge 9.5u * 0.999 and t_ready gt 0 and t_ready lt 3.5u
+if valid eq 0
+  echo "run invalid: ended at $&t_end s, ready at $&t_ready s"
+end
 
 * Find the input's 50% points
 let t_in_up = -1
@@ -28,25 +37,25 @@ meas tran t_in_down when v(src)=1.2 fall=1
 * Take each final value well after its window
 let final_hi = -1
 let final_lo = -1
-meas tran final_hi avg v(vout) from=8.7u to=8.95u
-meas tran final_lo avg v(vout) from=13.7u to=13.95u
+meas tran final_hi avg v(vout) from=6.3u to=6.45u
+meas tran final_lo avg v(vout) from=9.3u to=9.45u
 
 * Find the last time vout is 1 mV away from its final value
 let err_hi = abs(v(vout) - final_hi)
 let err_lo = abs(v(vout) - final_lo)
 let t_set_up = -1
 let t_set_down = -1
-meas tran t_set_up when err_hi=1m cross=last from=4u to=8.95u
-meas tran t_set_down when err_lo=1m cross=last from=9u to=13.95u
+meas tran t_set_up when err_hi=1m cross=last from=3.5u to=6.45u
+meas tran t_set_down when err_lo=1m cross=last from=6.5u to=9.45u
 
 * Print the settling times
-if t_in_up < 0 or final_hi < 0 or t_set_up < 0
+if valid eq 0 or t_in_up < 0 or final_hi < 0 or t_set_up < 0
   echo "t_rise_ns = failed"
 else
   let t_rise_ns = (t_set_up - t_in_up) * 1e9
   echo "t_rise_ns = $&t_rise_ns"
 end
-if t_in_down < 0 or final_lo < 0 or t_set_down < 0
+if valid eq 0 or t_in_down < 0 or final_lo < 0 or t_set_down < 0
   echo "t_fall_ns = failed"
 else
   let t_fall_ns = (t_set_down - t_in_down) * 1e9

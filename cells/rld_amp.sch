@@ -318,3 +318,18 @@ C {devices/lab_pin.sym} 420 -700 2 0 {name=l93 sig_type=std_logic lab=vddh}
 T {tail cut while parked: with no pair current
 the first stage cannot pull node A off the
 replica; 16u/0.45u drops about 10 mV at I7} 460 -750 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -900 0 0 {name=Moff9
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 420 -930 3 0 {name=l94 sig_type=std_logic lab=g9}
+C {devices/lab_pin.sym} 420 -870 1 0 {name=l95 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 -900 0 0 {name=l96 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 420 -900 2 0 {name=l97 sig_type=std_logic lab=vss}
+T {M9 off at power-down: with M9 on, node A's fall
+to vss couples through Cc and steps the held line
+down by about 0.17 V; with it off the step is 10 mV} 460 -950 0 0 0.25 0.25 {}

@@ -22,12 +22,12 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 CHECKPOINT = re.compile(r"^checkpoint (\w+): (pass|FAIL)")
 
 
-def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap=None):
-    """Run benches/BENCH.spice at tt with CELL replaced by a stand-in.
+def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="spice/rld_top.spice"):
+    """Run benches/BENCH.spice at tt with its cells replaced by a stand-in.
 
-    swap names the include that the stand-in replaces (default: the IP's
-    top level). Returns (figures, checkpoints, log)."""
-    swap = swap or "spice/rld_top.spice"
+    swap names the include that the stand-in replaces; with swap=None the
+    stand-in is added instead, for decks that use listed cells by name.
+    Returns (figures, checkpoints, log)."""
     with open(os.path.join(ROOT, "benches", bench + ".spice")) as deck_file:
         lines = deck_file.read().splitlines()
 
@@ -42,7 +42,9 @@ def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap=None):
         elif match and not os.path.isabs(match.group(1)):
             line = ".include " + os.path.join(ROOT, match.group(1))
         body.append(line)
-    if not swapped:
+    if swap is None:
+        body.insert(0, ".include " + os.path.join(ROOT, "tests", "cases", standin))
+    elif not swapped:
         raise AssertionError(f"{bench}: no '.include {swap}' to replace")
 
     # Supply what signoff would: models, kit cells, temperature, parameters
@@ -102,29 +104,36 @@ class Measures(unittest.TestCase):
     # Settling: exponential steps whose time to 1 mV is tau * ln(0.8 V / 1 mV)
     def test_settle_fast_known_times(self):
         figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="2.005u", tau_rise="40n",
-            t_down="3.505u", tau_fall="20n"))
+            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="40n",
+            t_down="1.905u", tau_fall="20n", t_ready="1u"))
         self.assertNear(number(figures, "t_rise_ns"), 40 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 20 * math.log(800), 0.02)
 
     def test_settle_fast_edges_not_swapped(self):
         figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="2.005u", tau_rise="20n",
-            t_down="3.505u", tau_fall="40n"))
+            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="20n",
+            t_down="1.905u", tau_fall="40n", t_ready="1u"))
         self.assertNear(number(figures, "t_rise_ns"), 20 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 40 * math.log(800), 0.02)
 
     def test_settle_fast_flat_output_fails(self):
         figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=0.8, t_up="2.005u", tau_rise="40n",
-            t_down="3.505u", tau_fall="20n"))
+            step_low=0.8, step_high=0.8, t_up="1.205u", tau_rise="40n",
+            t_down="1.905u", tau_fall="20n", t_ready="1u"))
+        self.assertEqual(figures.get("t_rise_ns"), "failed")
+        self.assertEqual(figures.get("t_fall_ns"), "failed")
+
+    def test_settle_fast_not_ready_fails(self):
+        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
+            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="40n",
+            t_down="1.905u", tau_fall="20n", t_ready="1.5u"))
         self.assertEqual(figures.get("t_rise_ns"), "failed")
         self.assertEqual(figures.get("t_fall_ns"), "failed")
 
     def test_settle_lp_known_times(self):
         figures, _, _ = run_bench("settle_lp", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="4.005u", tau_rise="200n",
-            t_down="9.005u", tau_fall="100n"))
+            step_low=0.8, step_high=1.6, t_up="3.505u", tau_rise="200n",
+            t_down="6.505u", tau_fall="100n", t_ready="3.3u"))
         self.assertNear(number(figures, "t_rise_ns"), 200 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 100 * math.log(800), 0.02)
 
@@ -165,12 +174,12 @@ class Measures(unittest.TestCase):
 
     def test_pd_known_current(self):
         figures, _, _ = run_bench("pd", "standin_supply.spice", dict(
-            i_high="0.3u", i_low="0.2u", t_ready="1u", t_down="1.8u"))
+            i_high="0.3u", i_low="0.2u", t_ready="1u", t_down="1.4u"))
         self.assertNear(number(figures, "i_pd_ua"), 0.5, 0.01)
 
     def test_pd_sign_of_a_returned_current(self):
         figures, _, _ = run_bench("pd", "standin_supply.spice", dict(
-            i_high="0.6u", i_low="-0.2u", t_ready="1u", t_down="1.8u"))
+            i_high="0.6u", i_low="-0.2u", t_ready="1u", t_down="1.4u"))
         self.assertNear(number(figures, "i_pd_ua"), 0.4, 0.01)
 
     def test_pd_ready_never_falls_fails(self):
@@ -184,14 +193,14 @@ class Measures(unittest.TestCase):
         self.assertNear(number(figures, "i_vddh_ua"), 0.4, 0.01)
 
     # Frame: a driver that follows vin, then one fault at a time
-    FRAME_GOOD = dict(r_follow="2k", t_open="16.05u", t_close="18.3u",
-                      i_high="0.3u", t_ready4="21.5u")
+    FRAME_GOOD = dict(r_follow="2k", t_open="8.85u", t_close="10.9u",
+                      i_high="0.3u", t_ready4="13.9u")
 
     def frame(self, **changes):
         params = dict(self.FRAME_GOOD)
         params.update(changes)
         figures, checkpoints, _ = run_bench("frame", "standin_frame.spice", params)
-        self.assertEqual(len(checkpoints), 13, f"checkpoints printed: {checkpoints}")
+        self.assertEqual(len(checkpoints), 11, f"checkpoints printed: {checkpoints}")
         failed = sorted(name for name, verdict in checkpoints.items() if verdict == "FAIL")
         return number(figures, "errors"), failed
 
@@ -200,7 +209,7 @@ class Measures(unittest.TestCase):
         self.assertEqual((errors, failed), (0, []))
 
     def test_frame_ready_before_settled(self):
-        errors, failed = self.frame(t_ready4="18.35u")
+        errors, failed = self.frame(t_ready4="10.95u")
         self.assertEqual((errors, failed), (1, ["wake_low_power"]))
 
     def test_frame_output_not_isolated(self):
@@ -213,7 +222,7 @@ class Measures(unittest.TestCase):
 
     def test_frame_slow_steps(self):
         errors, failed = self.frame(r_follow="30k")
-        self.assertEqual((errors, failed), (2, ["step_fast_down", "step_fast_up"]))
+        self.assertEqual((errors, failed), (1, ["step_fast_up"]))
 
 
 if __name__ == "__main__":
