@@ -9,6 +9,7 @@ make netlists
 
 # Test the benches' own measurements
 echo "== measurement tests"
+python3 tests/test_block_measures.py
 python3 tests/test_measures.py
 
 # Run the whole sign-off of each configuration

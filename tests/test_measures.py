@@ -193,8 +193,8 @@ class Measures(unittest.TestCase):
         self.assertNear(number(figures, "i_vddh_ua"), 0.4, 0.01)
 
     # Frame: a driver that follows vin, then one fault at a time
-    FRAME_GOOD = dict(r_follow="2k", t_open="8.85u", t_close="10.9u",
-                      i_high="0.3u", t_ready4="13.9u")
+    FRAME_GOOD = dict(r_follow="2k", t_open="6.05u", t_close="8.1u",
+                      i_high="0.3u", t_ready4="11.1u")
 
     def frame(self, **changes):
         params = dict(self.FRAME_GOOD)
@@ -209,7 +209,7 @@ class Measures(unittest.TestCase):
         self.assertEqual((errors, failed), (0, []))
 
     def test_frame_ready_before_settled(self):
-        errors, failed = self.frame(t_ready4="10.95u")
+        errors, failed = self.frame(t_ready4="8.15u")
         self.assertEqual((errors, failed), (1, ["wake_low_power"]))
 
     def test_frame_output_not_isolated(self):
@@ -221,7 +221,7 @@ class Measures(unittest.TestCase):
         self.assertEqual((errors, failed), (1, ["off_current"]))
 
     def test_frame_slow_steps(self):
-        errors, failed = self.frame(r_follow="30k")
+        errors, failed = self.frame(r_follow="20k")
         self.assertEqual((errors, failed), (1, ["step_fast_up"]))
 
 

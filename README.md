@@ -11,21 +11,23 @@ nulling resistor is a triode MOS driven from a replica of the second stage, so t
 resistance follows 1/gm5 in both modes and at every corner.
 
 ```
- VDDL domain (1.2 V)                        VDDH domain (3.3 V)
-           +-----------+ bias_en  +--------+ en_h, en_hb   +----------+ vbp   +---------------------+
- clk ----->|           |--------->| rld_ls |-------------->|          |------>| rld_amp             |
- rst_n --->|  rld_seq  | fast     +--------+ fast_h/_hb    | rld_bias |       | two-stage amplifier,|
- en ------>|  (kit std |--------->| rld_ls |-------------->|  mirror  |       | replica-driven      |
- mode ---->|   cells,  | park     +--------+ park_h        |   bank   |       | nulling device, Cc, |
- ready <---|  clock    |--------->| rld_ls |------------------------------------>| pd and park      |
-           |  gated)   | pre      +--------+ pre_h, pre_hb +----^-----+ en_hb |                     |
-           +-----------+--------->| rld_ls |------+             |  iref ------>|                     |
-                                  +---^----+      |                           +--^--------------+---+
-              rld_vddl_detect ---------+ absent   |                              | inp      out |
- vin -------------------------------------+-------|------------------------------+              |
-                                          |  +----v----+                                        |
-                                          +--| rld_pre |----------------------------------------+--> vout
-                                             +---------+  transmission gate, closed while pre       (10 pF)
+   VDDL domain (1.2 V)            |             VDDH domain (3.3 V)
+                                  |
+            +-----------+ bias_en |  +--------+ en_h, en_hb    +----------+  vbp   +------------------+
+  clk ----->|           |----------->| rld_ls |--------------->|          |------->|                  |
+  rst_n --->|  rld_seq  | fast    |  +--------+ fast_h, fast_hb| rld_bias |        |     rld_amp      |
+  en ------>|           |----------->| rld_ls |--------------->|  mirror  |        |  two stages, Cc, |
+  mode ---->| kit std   | park    |  +--------+ park_h          |   bank   |        |  replica-driven  |
+  ready <---| cells,    |----------->| rld_ls |------------------------------------>|  nulling device  |
+            | clock     | pre     |  +--------+ pre_h, pre_hb  +----^-----+  en_hb |  (pd, park)      |
+            | gated     |----------->| rld_ls |-----+                |   ------------>|                  |
+            +-----------+         |  +---^----+     |               iref            +--+------------+--+
+                                  |      | absent   |                                inp|        out |
+                                  |  rld_vddl_detect|                                   |            |
+  vin ------------------------------------------+---|-----------------------------------+            |
+                                  |             |  +v--------+                                      |
+                                  |             +--| rld_pre |--------------------------------------+--> vout
+                                  |                +---------+ transmission gate, closed while pre      10 pF
 ```
 
 ## Results
