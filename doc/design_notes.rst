@@ -81,7 +81,10 @@ Idle current over budget at ff_hot
    87 cells and drew 0.93 uA from VDDL in IDLE at ff_hot with the clock
    running (0.60 uA of it leakage). The state is now the output flops
    themselves, written as next-state equations, and the count runs on in
-   READY, where it is not used: 63 cells and 0.80 uA.
+   READY, where it is not used: 63 cells and 0.80 uA. These figures come
+   from scratch runs of the synthesised netlist alone (kit buffers on the
+   inputs, one fast-mode frame, then en low with mode left at 1); that deck
+   is not kept, and the whole circuit's pd bench carries the row.
 
 Standard-cell leakage three times the plan
    The plan budgeted 0.15 uA of standard-cell leakage at ff_hot. The 14

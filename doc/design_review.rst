@@ -24,8 +24,8 @@ names are those of ``signoff/rld.toml``.
      - Every flop, synchronisers included, sits behind the clock gate
        (sg13g2_lgcp_1). The gate's enable is raw en, or a state other than
        IDLE, or the en synchroniser not clear.
-     - Row pd_current (bench pd at ff_hot, clock running); the sequencer's
-       own idle-current deck at tt and ff_hot.
+     - Row pd_current (bench pd at ff_hot, clock running, mode left at 1);
+       frame checkpoint off_current at every corner.
    * - R2
      - A nulling device with its gate on vddh costs only about 5 degrees of
        phase margin, so that slip would pass every row and the tracking would
