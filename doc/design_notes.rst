@@ -109,7 +109,13 @@ Timestep too small in the standard cells
    in every deck that runs the sequencer. With 0.5 ns or more, or with a
    looser truncation tolerance, runs at tt stopped at random clock edges.
    The standard cells set the run time: about 2.5 minutes of CPU for each
-   microsecond simulated, which is why the benches are kept short.
+   microsecond simulated at tt, and up to twice that at ss_cold, because
+   every one of the sequencer's 740 transistors is evaluated at every 0.2 ns
+   step whether it switches or not. The benches are kept short for that
+   reason (the frame bench runs the low-power step during the mode change's
+   SETTLE), but the whole sign-off still takes about 75 minutes on 8 cores,
+   beyond the specification's aim of 30 minutes; the frame at ss_cold alone
+   takes about an hour.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

@@ -32,17 +32,43 @@ resistance follows 1/gm5 in both modes and at every corner.
 
 ## Results
 
-Every figure below is from transistor-level schematic netlists (no layout yet), at the typical
-corner (tt, VDDH 3.3 V, VDDL 1.2 V, 27 C), from the run `make`, which calls
-`signoff sim signoff/rld.toml BENCH --corner tt` for each bench. The whole sign-off over all
-corners is `signoff run signoff/rld.toml`; its report is in `build/signoff/rld/`.
+Every figure below comes from the whole sign-off, `signoff run signoff/rld.toml`, as CI ran it
+(`bash .ci/run` on a fresh clone of the commit that added these benches). All are from
+transistor-level schematic netlists with estimated wire loads; no layout has been drawn yet.
+"tt" is the typical corner (VDDH 3.3 V, VDDL 1.2 V, 27 C); the worst figure is taken over
+tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot (2.97 V, 1.08 V, 85 C) and ff_hot (3.63 V,
+1.32 V, 85 C), or over the corners that a row names. The verdict of that run was
+`SIGNOFF OPEN`: every row that is built was met, and the rows still to be built are on the
+pending list.
 
-| Row | Bench | Limit | tt figure | Source |
-|---|---|---|---|---|
-TABLE
+| Row | Bench | Limit | tt | Worst, corner | Status |
+|---|---|---|---|---|---|
+| settle_fast_rise: fast 0.8 to 1.6 V step to 1 mV | settle_fast | at most 400 ns | 110.1 ns | 130.8 ns, ss_hot | met |
+| settle_fast_fall: fast 1.6 to 0.8 V step to 1 mV | settle_fast | at most 400 ns | 103.4 ns | 122.8 ns, ss_hot | met |
+| settle_lp_rise: low-power 0.8 to 1.6 V step to 1 mV | settle_lp | at most 2500 ns | 690.3 ns | 799.8 ns, ss_hot | met |
+| settle_lp_fall: low-power 1.6 to 0.8 V step to 1 mV | settle_lp | at most 2500 ns | 537.1 ns | 653.6 ns, ss_hot | met |
+| pm_fast: phase margin, fast, 10 pF | loop | at least 55 deg | 66.4 deg | 64.2 deg, ff_hot | met |
+| pm_lp: phase margin, low-power, 10 pF | loop | at least 55 deg | 69.4 deg | 67.3 deg, ff_hot | met |
+| wake: en to vout within 1 mV, fast | wake | at most 1500 ns | 598.5 ns | 618.3 ns, ss_hot | met |
+| offset: mean +/- 3 sigma, 40 samples | offset | within +/- 15 mV | -5.5 to +6.6 mV | tt only | met |
+| power_fast: both supplies, fast | power | at most 1.7 mW | 1.146 mW | tt only | met |
+| pd_current: both supplies, powered down | pd | at most 1 uA | | 0.828 uA, ff_hot only | met |
+| function_tt: frame checkpoints failed | frame | 0 | 0 | tt only | met |
+| function: frame checkpoints failed | frame | 0 | 0 | 0 at every corner | met |
+| gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.7 dB, ff_hot | met |
+| gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.3 dB | 83.1 dB, ff_hot | met |
+| psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 98.8 dB | 94.4 dB, ss_hot | met |
+| model_settle: model against transistors | model | at most 15 % | | | not built, pending |
+| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | seq_tb, seq_reset, seq_flow | | | | not built, pending |
+| rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.048 | 1.096, ss_cold | met |
+| rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 1.034 | 1.129, ss_cold | met |
+| ls_delay (own row): level shifter, either edge | ls | at most 50 ns | 6.66 ns | 9.96 ns, ss_hot | met |
+| ls_split_supply (own row): VDDH 3.63 V, VDDL 1.08 V | ls | at most 50 ns | | 5.46 ns, ss_cold only | met |
+| pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.687 uA, ff_hot only | met |
+| powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.025 uA | 0.035 uA, ff_hot | met |
 
-The figures at the other corners, and every row not met yet, are in the sign-off report and
-in `signoff/pending`.
+The sign-off took about 75 minutes on 8 cores. Most of it is the frame bench at ss_cold:
+the sequencer runs as the kit's transistor netlists, at a 0.2 ns step.
 
 ## Set-up
 
@@ -63,25 +89,10 @@ The project needs:
 - ngspice 45, xschem, Yosys (with read_slang) and Python 3.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 
-## Pins
+## Using the driver
 
-| Pin | Domain | Direction | Function |
-|---|---|---|---|
-| vddh | 3.3 V | supply | amplifier, bias, level shifters, precharge (2.97 to 3.63 V) |
-| vddl | 1.2 V | supply | sequencer and level-shifter inputs (1.08 to 1.32 V) |
-| vss | | ground | one ground for both domains |
-| vin | VDDH | input | reset level, 0.8 to 1.6 V |
-| vout | VDDH | output | the reset line, 10 pF |
-| iref | VDDH | input | 10 uA bias current into the IP, from the chip's bias generator |
-| clk | VDDL | input | 20 MHz sequencer clock |
-| rst_n | VDDL | input | asynchronous reset of the sequencer, active low |
-| en | VDDL | input | high wakes the driver, low powers it down |
-| mode | VDDL | input | 1 fast, 0 low-power; a change while awake drops ready until the line settles |
-| ready | VDDL | output | the line is within 1 mV of its final value |
-
-Power-up: VDDH may come up before VDDL; while VDDL is absent the level shifters hold the
-driver off and the precharge switch open. vin must not be driven above VDDH while VDDH is
-ramping, because the precharge switch's PMOS body diode would then tie vin to VDDH.
+The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every figure with
+the run that made it, the wake-up sequence, mode changes, power-down and the power-up order.
 
 ## Files
 
@@ -93,4 +104,4 @@ ramping, because the precharge switch's PMOS body diode would then tie vin to VD
 | `benches/` | ngspice decks, one per bench of `signoff/rld.toml` |
 | `signoff/` | the sign-off configuration, the specification's limits and the pending list |
 | `tests/` | tests of the benches' own measurements, with their stand-in circuits |
-| `doc/` | design review table, design notes |
+| `doc/` | datasheet, design review table, design notes |
