@@ -113,7 +113,7 @@ Timestep too small in the standard cells
    every one of the sequencer's 740 transistors is evaluated at every 0.2 ns
    step whether it switches or not. The benches are kept short for that
    reason (the frame bench runs the low-power step during the mode change's
-   SETTLE), but the whole sign-off still takes about 75 minutes on 8 cores,
+   SETTLE), but the whole sign-off still takes about 70 minutes on 8 cores,
    beyond the specification's aim of 30 minutes; the frame at ss_cold alone
    takes about an hour.
 

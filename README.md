@@ -67,7 +67,7 @@ pending list.
 | pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.687 uA, ff_hot only | met |
 | powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.025 uA | 0.035 uA, ff_hot | met |
 
-The sign-off took about 75 minutes on 8 cores. Most of it is the frame bench at ss_cold:
+The sign-off took about 70 minutes on 8 cores. Most of it is the frame bench at ss_cold:
 the sequencer runs as the kit's transistor netlists, at a 0.2 ns step.
 
 ## Set-up
