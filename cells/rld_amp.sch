@@ -317,7 +317,8 @@ C {devices/lab_pin.sym} 380 -700 0 0 {name=l92 sig_type=std_logic lab=park}
 C {devices/lab_pin.sym} 420 -700 2 0 {name=l93 sig_type=std_logic lab=vddh}
 T {tail cut while parked: with no pair current
 the first stage cannot pull node A off the
-replica; 16u/0.45u drops about 10 mV at I7} 460 -750 0 0 0.25 0.25 {}
+replica; 16u/0.45u is sized to drop about
+10 mV at I7 (estimate, not simulated)} 460 -750 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -900 0 0 {name=Moff9
 l=0.45u
 w=1u

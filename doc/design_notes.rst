@@ -23,8 +23,8 @@ Park could not hold node A
    gate on park) now cuts the tail current while parked, so the first stage
    draws nothing and node A rests on the replica. During BIAS the line drifts
    only to the output stage's own balance point, where M5's and M6's currents
-   meet (wake bench at tt: vout_bias_mv = 776 mV from 0 V), and the precharge
-   switch then sets it to vin. The architecture's park switch alone would not
+   meet (wake bench at tt in the sign-off run: vout_bias_mv = 799 mV from
+   0 V), and the precharge switch then sets it to vin. The architecture's park switch alone would not
    have done this.
 
 Replica ratio

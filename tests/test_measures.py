@@ -102,31 +102,32 @@ class Measures(unittest.TestCase):
                              f"{value} is not within {relative:.0%} of {expected}")
 
     # Settling: exponential steps whose time to 1 mV is tau * ln(0.8 V / 1 mV)
+    SETTLE_FAST = dict(step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="40n",
+                       t_down="1.905u", tau_fall="20n", t_ready="1u")
+
+    def settle_fast(self, **changes):
+        params = dict(self.SETTLE_FAST)
+        params.update(changes)
+        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", params)
+        return figures
+
     def test_settle_fast_known_times(self):
-        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="40n",
-            t_down="1.905u", tau_fall="20n", t_ready="1u"))
+        figures = self.settle_fast()
         self.assertNear(number(figures, "t_rise_ns"), 40 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 20 * math.log(800), 0.02)
 
     def test_settle_fast_edges_not_swapped(self):
-        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="20n",
-            t_down="1.905u", tau_fall="40n", t_ready="1u"))
+        figures = self.settle_fast(tau_rise="20n", tau_fall="40n")
         self.assertNear(number(figures, "t_rise_ns"), 20 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 40 * math.log(800), 0.02)
 
     def test_settle_fast_flat_output_fails(self):
-        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=0.8, t_up="1.205u", tau_rise="40n",
-            t_down="1.905u", tau_fall="20n", t_ready="1u"))
+        figures = self.settle_fast(step_high=0.8)
         self.assertEqual(figures.get("t_rise_ns"), "failed")
         self.assertEqual(figures.get("t_fall_ns"), "failed")
 
     def test_settle_fast_not_ready_fails(self):
-        figures, _, _ = run_bench("settle_fast", "standin_steps.spice", dict(
-            step_low=0.8, step_high=1.6, t_up="1.205u", tau_rise="40n",
-            t_down="1.905u", tau_fall="20n", t_ready="1.5u"))
+        figures = self.settle_fast(t_ready="1.5u")
         self.assertEqual(figures.get("t_rise_ns"), "failed")
         self.assertEqual(figures.get("t_fall_ns"), "failed")
 
@@ -137,7 +138,7 @@ class Measures(unittest.TestCase):
         self.assertNear(number(figures, "t_rise_ns"), 200 * math.log(800), 0.02)
         self.assertNear(number(figures, "t_fall_ns"), 100 * math.log(800), 0.02)
 
-    # Wake: enable's 50% point is near 200.5 ns, past the bench buffer
+    # Wake: enable's 50% point is near 201.1 ns, past the bench buffer
     def test_wake_known_times(self):
         figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
             bump="5m", t_pre="500n", t_start="700n", tau_wake="50n", t_ready="1u"))
