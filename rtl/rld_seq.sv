@@ -20,12 +20,12 @@ module rld_seq (
   localparam int unsigned SettleLowLast  = 39;
 
   logic gated_clock;
-  logic gated_clock_state;
+  logic gated_clock_phase;
   logic gated_clock_count;
   logic gate_enable;
 
   logic en_meta, en_sync;
-  logic mode_meta;
+  logic mode_meta, mode_sync;
   logic [5:0] count;
 
   // The state is the output flops themselves, so every output comes straight from a flop:
@@ -46,9 +46,10 @@ module rld_seq (
   );
 
   // Split the gated clock to keep each branch within the fanout limit of 8
-  // The synchronisers and the state take one branch (8 flops), the count the other (6).
-  sg13g2_buf_1 clock_buffer_state (
-      .X(gated_clock_state),
+  // The synchronisers and the phase flops take one branch (8 flops), ready and the count the
+  // other (7).
+  sg13g2_buf_1 clock_buffer_phase (
+      .X(gated_clock_phase),
       .A(gated_clock)
   );
 
@@ -58,27 +59,31 @@ module rld_seq (
   );
 
   // Synchronise en and mode
-  always_ff @(posedge gated_clock_state or negedge rst_n)
+  // fast is a third stage behind mode's two, so a mode change is seen by comparing two settled
+  // flops and the metastable first stage reaches no logic.
+  always_ff @(posedge gated_clock_phase or negedge rst_n)
     if (!rst_n) begin
       en_meta   <= 1'b0;
       en_sync   <= 1'b0;
       mode_meta <= 1'b0;
+      mode_sync <= 1'b0;
       fast      <= 1'b0;
     end else begin
       en_meta   <= en;
       en_sync   <= en_meta;
       mode_meta <= mode;
-      fast      <= mode_meta;
+      mode_sync <= mode_meta;
+      fast      <= mode_sync;
     end
 
   // Step the phases
-  // A change of the synchronised mode shows as mode_meta != fast one edge before fast takes it,
+  // A change of the synchronised mode shows as mode_sync != fast one edge before fast takes it,
   // so SETTLE restarts on the same edge on which fast changes and counts with the new mode.
   logic mode_change;
   logic awake;
   logic phase_done;
   logic restart;
-  assign mode_change = mode_meta != fast;
+  assign mode_change = mode_sync != fast;
   assign awake       = bias_en && !park;
 
   // Compare the count with each phase's last cycle
@@ -91,18 +96,20 @@ module rld_seq (
 
   assign restart = !en_sync || in_idle || phase_done || (awake && mode_change);
 
-  always_ff @(posedge gated_clock_state or negedge rst_n)
+  always_ff @(posedge gated_clock_phase or negedge rst_n)
     if (!rst_n) begin
       bias_en <= 1'b0;
       park    <= 1'b0;
       pre     <= 1'b0;
-      ready   <= 1'b0;
     end else begin
       bias_en <= en_sync;
       park    <= en_sync && (in_idle || (park && !(pre && phase_done)));
       pre     <= en_sync && park && (pre != phase_done);
-      ready   <= en_sync && !mode_change && (ready || (in_settle && phase_done));
     end
+
+  always_ff @(posedge gated_clock_count or negedge rst_n)
+    if (!rst_n) ready <= 1'b0;
+    else        ready <= en_sync && !mode_change && (ready || (in_settle && phase_done));
 
   // Count the cycles of each phase
   always_ff @(posedge gated_clock_count or negedge rst_n)
