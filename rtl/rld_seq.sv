@@ -29,7 +29,9 @@ module rld_seq (
   logic [5:0] count;
 
   // The state is the output flops themselves, so every output comes straight from a flop:
-  // IDLE 0000, BIAS 1100, PRE 1110, SETTLE 1000, READY 1001 (bias_en park pre ready).
+  // IDLE 0000, PARK 0100, BIAS 1100, PRE 1110, SETTLE 1000, READY 1001 (bias_en park pre ready).
+  // PARK lasts one cycle: the amplifier's output switch must be open before its power-down
+  // input falls, or a race between the two level shifters closes it for a moment on the line.
   logic in_idle, in_settle;
   assign in_idle   = !bias_en;
   assign in_settle = bias_en && !park && !ready;
@@ -37,7 +39,7 @@ module rld_seq (
   // Gate the clock
   // Only the en synchroniser may hold the gate open, never the mode synchroniser: mode is
   // often left high between frames.
-  assign gate_enable = en || bias_en || en_meta || en_sync;
+  assign gate_enable = en || bias_en || park || en_meta || en_sync;
 
   sg13g2_lgcp_1 clock_gate (
       .GCLK(gated_clock),
@@ -102,7 +104,7 @@ module rld_seq (
       park    <= 1'b0;
       pre     <= 1'b0;
     end else begin
-      bias_en <= en_sync;
+      bias_en <= en_sync && (bias_en || park);
       park    <= en_sync && (in_idle || (park && !(pre && phase_done)));
       pre     <= en_sync && park && (pre != phase_done);
     end

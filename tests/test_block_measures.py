@@ -54,13 +54,7 @@ class BlockMeasures(unittest.TestCase):
     # Loop: two poles per mode, fast and low-power given different numbers
     LOOP = dict(gain_fast=1000, pole1_fast=10e3, pole2_fast=20e6, sign_fast=1,
                 gain_lp=10 ** 3.5, pole1_lp=1e3, pole2_lp=3e6,
-                width_ratio=2, gate9_lp=1, m9_named=1)
-
-    # Rz * gm5 with W9 = 2 W5: the square law gives 0.5, and the saturated
-    # M5's slope factor (about 1.4 here) lowers it to about 0.37. The window
-    # holds both and rejects a factor of 2 (0.18, 0.73) and the inverse (2.7).
-    RZ_LOW = 0.3
-    RZ_HIGH = 0.55
+                rz_fast=400, gm5_fast=2.5e-3, rz_lp=1500, gm5_lp=0.4e-3, cc=3e-12, nets_named=1)
 
     def loop(self, **changes):
         params = dict(self.LOOP)
@@ -97,26 +91,34 @@ class BlockMeasures(unittest.TestCase):
         self.assertFailed(figures, log, "pm_fast_deg")
         self.assertLoop(figures, "lp", 10 ** 3.5, 1e3, 3e6)
 
-    def test_loop_rz_follows_width_ratio(self):
-        figures, _, _ = self.loop(width_ratio=2)
-        narrow = number(figures, "rz_gm5_fast")
-        self.assertGreater(narrow, self.RZ_LOW)
-        self.assertLess(narrow, self.RZ_HIGH)
-        self.assertNear(number(figures, "rz_gm5_lp"), narrow, 0.001)
-        # Quarter W9: gds9 falls by 4, long and wide devices within 3%
-        figures, _, _ = self.loop(width_ratio=0.5)
-        self.assertNear(number(figures, "rz_gm5_fast"), 4 * narrow, 0.03)
-        self.assertNear(number(figures, "rz_gm5_lp"), 4 * narrow, 0.03)
+    def assertSecondStage(self, figures, mode, rz, gm5, cc):
+        self.assertNear(number(figures, f"rz_gm5_{mode}"), rz * gm5, 0.005)
+        self.assertNear(number(figures, f"gm5_{mode}_ms"), gm5 * 1e3, 0.005)
+        self.assertNear(number(figures, f"cc_{mode}_pf"), cc * 1e12, 0.005)
 
-    def test_loop_rz_m9_off_in_low_power(self):
-        figures, _, _ = self.loop(gate9_lp=0)
-        fast = number(figures, "rz_gm5_fast")
-        self.assertGreater(fast, self.RZ_LOW)
-        self.assertLess(fast, self.RZ_HIGH)
+    def test_loop_rz_gm5_known(self):
+        figures, _, _ = self.loop()
+        self.assertSecondStage(figures, "fast", 400, 2.5e-3, 3e-12)
+        self.assertSecondStage(figures, "lp", 1500, 0.4e-3, 3e-12)
+
+    def test_loop_rz_gm5_modes_exchanged(self):
+        figures, _, _ = self.loop(rz_fast=1500, gm5_fast=0.4e-3, rz_lp=400, gm5_lp=2.5e-3)
+        self.assertSecondStage(figures, "fast", 1500, 0.4e-3, 3e-12)
+        self.assertSecondStage(figures, "lp", 400, 2.5e-3, 3e-12)
+
+    def test_loop_rz_gm5_doubled_cc_and_rz(self):
+        # Twice Cc leaves Rz gm5 alone; twice Rz doubles it
+        figures, _, _ = self.loop(cc=6e-12, rz_fast=800)
+        self.assertSecondStage(figures, "fast", 800, 2.5e-3, 6e-12)
+        self.assertSecondStage(figures, "lp", 1500, 0.4e-3, 6e-12)
+
+    def test_loop_rz_nulling_device_off(self):
+        figures, _, _ = self.loop(rz_lp=1e9)
+        self.assertSecondStage(figures, "fast", 400, 2.5e-3, 3e-12)
         self.assertGreater(number(figures, "rz_gm5_lp"), 1000)
 
-    def test_loop_rz_missing_device_fails(self):
-        figures, _, log = self.loop(m9_named=0)
+    def test_loop_rz_missing_net_fails(self):
+        figures, _, log = self.loop(nets_named=0)
         self.assertFailed(figures, log, "rz_gm5_fast")
         self.assertFailed(figures, log, "rz_gm5_lp")
 

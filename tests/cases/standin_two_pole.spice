@@ -1,13 +1,14 @@
 * Stand-in for rld_amp and rld_bias: a two-pole loop of known gain
 * Parameters: gain_fast pole1_fast pole2_fast gain_lp pole1_lp pole2_lp
-*             sign_fast width_ratio gate9_lp m9_named
+*             sign_fast rz_fast gm5_fast rz_lp gm5_lp cc nets_named
 * The bias sets vbp 1 V below vddh in fast mode and 0.5 V in low-power
 * mode; the amplifier reads its mode there. Each mode is a gain into two
-* poles, out = sign * gain / ((1 + s/p1) (1 + s/p2)) * (inp - inn). M5 and
-* M9 are kit devices for the Rz reading: gm5 / gds9 is W5 / W9 by the
-* square law, less the slope factor of the saturated M5; gate9_lp scales
-* M9's gate in low-power mode (0 turns M9 off there); m9_named = 0 renames
-* M9, as a netlist with renumbered devices would.
+* poles, out = sign * gain / ((1 + s/p1) (1 + s/p2)) * (inp - inn), driven
+* from the node drive through 1 ohm. Beside it, the nets a and nz obey the
+* second stage's equations: Rz from a to nz, Cc from nz to drive, and
+* v(a) = (i(Cc) - i(drive to out)) / gm5, so the current that leaves drive is
+* -gm5 v(a) + j w Cc (v(nz) - v(drive)). nets_named = 0 renames nz, as a layout
+* without that label would.
 
 .subckt rld_bias vddh vss iref vbp en_h en_hb fast_h fast_hb
 * Sink the reference current
@@ -39,17 +40,21 @@ glp2 vss lp2 lp1 vss 1m
 rlp2 lp2 vss 1k
 clp2 lp2 vss {1 / (two_pi * pole2_lp * 1k)}
 
-* Drive out from the selected mode, stiff against the load
-bout out vss v = v(mode) * v(fast2) + (1 - v(mode)) * v(lp2)
+* Drive out from the selected mode through 1 ohm
+bdrive drive vss v = v(mode) * v(fast2) + (1 - v(mode)) * v(lp2)
+vswitch drive switch 0
+rswitch switch out 1
 
-* Bias M5 saturated and M9 at Vds = 0 from one gate
-vgate gate vss 1
-bgate9 gate9 vss v = v(gate) * (v(mode) + (1 - v(mode)) * {gate9_lp})
-* Long and wide: square law, no narrow-channel shift
-xm5 vddh gate vss vss sg13_hv_nmos w=40u l=5u ng=1 m=1
-.if (m9_named == 1)
-xm9 vss gate9 vss vss sg13_hv_nmos w={width_ratio * 40u} l=5u ng=1 m=1
+* Second stage's nets: Rz and gm5 of the selected mode, Cc
+.if (nets_named == 1)
+bzero a nz i = (v(a) - v(nz)) / (v(mode) * {rz_fast} + (1 - v(mode)) * {rz_lp})
+vcc nz_cap ccbot 0
+cc nz nz_cap {cc}
 .else
-xm1 vss gate9 vss vss sg13_hv_nmos w={width_ratio * 40u} l=5u ng=1 m=1
+bzero a nz_other i = (v(a) - v(nz_other)) / (v(mode) * {rz_fast} + (1 - v(mode)) * {rz_lp})
+vcc nz_cap ccbot 0
+cc nz_other nz_cap {cc}
 .endif
+vbot ccbot drive 0
+ba a vss v = (i(vcc) - i(vswitch)) / (v(mode) * {gm5_fast} + (1 - v(mode)) * {gm5_lp})
 .ends rld_amp
