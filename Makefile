@@ -7,13 +7,18 @@ CONFIG := signoff/rld.toml
 
 LEAVES := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rld_seq.spice
+COSIM := build/cosim/rld_top.spice build/cosim/rld_seq.vvp
+STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd ls powerup
+LAYOUT := build/layout/rld_amp.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists typical test clean
+.PHONY: all netlists layout layout_png typical test clean
 
 all: typical
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(COSIM)
 
 # Netlist each xschem leaf as a subcircuit
 build/netlist/%.spice: cells/%.sch
@@ -26,6 +31,40 @@ build/netlist/%.spice: cells/%.sch
 build/netlist/rld_seq.spice: rtl/rld_seq.sv flow/synth_seq.sh flow/seq_spice.py
 	@mkdir -p build/netlist build/seq
 	sh flow/synth_seq.sh $@
+
+# Write the top level with the sequencer in co-simulation
+build/cosim/rld_top.spice: spice/rld_top.spice flow/cosim_top.py
+	@mkdir -p build/cosim
+	python3 flow/cosim_top.py spice/rld_top.spice build/cosim/rld_seq.vvp $@
+
+# Compile the gate-level sequencer for Icarus
+# The synthesis writes build/seq/rld_seq.v with the transistor-level netlist. iverilog's
+# 'sorry' about the kit cells' ifnone paths is filtered: it still builds, and those paths
+# carry no delay.
+build/cosim/rld_seq.vvp: build/netlist/rld_seq.spice flow/rld_seq_cosim.v \
+  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
+	@mkdir -p build/cosim
+	@test -f build/seq/rld_seq.v || { echo "missing build/seq/rld_seq.v: remake build/netlist/rld_seq.spice"; exit 1; }
+	iverilog -o $@.tmp -s rld_seq_cosim flow/rld_seq_cosim.v build/seq/rld_seq.v \
+	  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v 2> build/cosim/iverilog.log \
+	  || { cat build/cosim/iverilog.log; rm -f $@.tmp; exit 1; }
+	@grep -v 'sorry: ifnone with an edge-sensitive path' build/cosim/iverilog.log || true
+	mv $@.tmp $@
+
+# Draw the amplifier core with the kit's device generators
+# Magic exits 0 after an error in its script, so the GDS, written last, is the check.
+layout: $(LAYOUT)
+netlists: $(LAYOUT)
+
+$(LAYOUT): layout/rld_amp.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rld_amp.tcl < /dev/null > build/layout/rld_amp.log 2>&1
+	@test -s $@ || { cat build/layout/rld_amp.log; echo "layout/rld_amp.tcl wrote no $@"; exit 1; }
+
+# Picture of the core for the datasheet
+layout_png: $(LAYOUT)
+	$(PYTHON_EXE) layout/layout_png.py $(LAYOUT) doc/rld_amp_layout.png
 
 # Run every bench at the typical corner and print the results
 typical: netlists

@@ -1,5 +1,6 @@
 Whole frame of the reset-line driver
-.include spice/rld_top.spice
+* rld_top with the sequencer as logic in d_cosim, written by make netlists
+.include build/cosim/rld_top.spice
 .include benches/rld_harness.spice
 
 * IP and bench supplies, up in 20 ns
@@ -20,7 +21,7 @@ vsrc src 0 pwl(0 0.8 1.6u 0.8 1.61u 1.6 2.4u 1.6 2.41u 0.8 6.4u 0.8 6.41u 1.6)
 
 .control
 save v(src) v(vin) v(vout) v(ready) v(en) i(vvddh) i(vvddl)
-tran 0.2n 11.7u
+tran 0.5n 11.7u
 let errors = 0
 
 * Check the run reached its end

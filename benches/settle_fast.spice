@@ -1,5 +1,6 @@
 Fast-mode settling of the reset-line driver
-.include spice/rld_top.spice
+* rld_top with the sequencer as logic in d_cosim, written by make netlists
+.include build/cosim/rld_top.spice
 .include benches/rld_harness.spice
 
 * IP and bench supplies, up in 20 ns
@@ -17,7 +18,7 @@ vsrc src 0 pwl(0 0.8 1.2u 0.8 1.21u 1.6 1.9u 1.6 1.91u 0.8)
 
 .control
 save v(src) v(vout) v(ready)
-tran 0.2n 2.6u
+tran 0.5n 2.6u
 
 * Check the run reached its end with the driver ready before the first step
 let t_end = time[length(time) - 1]

@@ -11,6 +11,7 @@ make netlists
 echo "== measurement tests"
 python3 tests/test_block_measures.py
 python3 tests/test_measures.py
+python3 tests/test_cosim.py
 python3 tests/test_rules.py
 
 # Run the whole sign-off of each configuration

@@ -18,20 +18,27 @@ OSDI = os.path.join(PDK, "libs.tech", "ngspice", "osdi")
 STDCELLS = os.path.join(PDK, "libs.ref", "sg13g2_stdcell", "spice", "sg13g2_stdcell.spice")
 TIMEOUT_S = 600
 
+# Decks that include the top level with the sequencer in co-simulation
+COSIM_TOP = "build/cosim/rld_top.spice"
+TOP_INCLUDES = {"frame": COSIM_TOP, "settle_fast": COSIM_TOP, "settle_lp": COSIM_TOP, "wake": COSIM_TOP}
+
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 CHECKPOINT = re.compile(r"^checkpoint (\w+): (pass|FAIL)")
 
 
-def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="spice/rld_top.spice"):
+def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="top"):
     """Run benches/BENCH.spice at tt with its cells replaced by a stand-in.
 
-    swap names the include that the stand-in replaces; with swap=None the
-    stand-in is added instead, for decks that use listed cells by name.
+    swap names the include that the stand-in replaces ("top": the deck's top
+    level); with swap=None the stand-in is added instead, for decks that use
+    listed cells by name.
     Returns (figures, checkpoints, log)."""
     with open(os.path.join(ROOT, "benches", bench + ".spice")) as deck_file:
         lines = deck_file.read().splitlines()
 
     # Replace the swapped include by the stand-in, make the rest absolute
+    if swap == "top":
+        swap = TOP_INCLUDES.get(bench, "spice/rld_top.spice")
     body = []
     swapped = False
     for line in lines[1:]:
@@ -139,23 +146,57 @@ class Measures(unittest.TestCase):
         self.assertNear(number(figures, "t_fall_ns"), 100 * math.log(800), 0.02)
 
     # Wake: enable's 50% point is near 201.1 ns, past the bench buffer
-    def test_wake_known_times(self):
-        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
-            bump="5m", t_pre="500n", t_start="700n", tau_wake="50n", t_ready="1u"))
-        self.assertNear(number(figures, "t_wake_ns"), 700 + 50 * math.log(1600) - 201.1, 0.01)
-        self.assertNear(number(figures, "t_ready_ns"), 1000.5 - 201.1, 0.01)
-        self.assertNear(number(figures, "vout_bias_mv"), 5.0, 0.02)
+    WAKE = dict(bump="5m", bump_at="400n", t_pre="500n", t_pre_end="1.5u", t_start="700n",
+                tau_wake="50n", offset="3m", i_draw="10u", t_ready="1.6u")
 
-    def test_wake_doubled_time_constant(self):
-        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
-            bump="10m", t_pre="500n", t_start="700n", tau_wake="100n", t_ready="1u"))
-        self.assertNear(number(figures, "t_wake_ns"), 700 + 100 * math.log(1600) - 201.1, 0.01)
-        self.assertNear(number(figures, "vout_bias_mv"), 10.0, 0.02)
+    def wake(self, **changes):
+        params = dict(self.WAKE)
+        params.update(changes)
+        figures, _, _ = run_bench("wake", "standin_wake.spice", params)
+        return figures
+
+    def test_wake_known_figures(self):
+        figures = self.wake()
+        self.assertNear(number(figures, "t_wake_ns"), 700 + 50 * math.log(1603) - 201.1, 0.01)
+        self.assertNear(number(figures, "t_ready_ns"), 1600.5 - 201.1, 0.01)
+        self.assertNear(number(figures, "hold_mv"), 5.0, 0.02)
+        self.assertNear(number(figures, "pre_error_mv"), 3.0, 0.02)
+        self.assertNear(number(figures, "q_vin_pc"), 8.0, 0.02)
+
+    def test_wake_doubled_figures(self):
+        figures = self.wake(bump="10m", tau_wake="100n", offset="6m", i_draw="20u")
+        self.assertNear(number(figures, "t_wake_ns"), 700 + 100 * math.log(1606) - 201.1, 0.01)
+        self.assertNear(number(figures, "hold_mv"), 10.0, 0.02)
+        self.assertNear(number(figures, "pre_error_mv"), 6.0 - 1606 * math.exp(-8), 0.02)
+        self.assertNear(number(figures, "q_vin_pc"), 16.0, 0.02)
+
+    def test_wake_signs(self):
+        # A line pushed down still holds badly; a line below vin and charge
+        # returned to the source keep their magnitude and sign
+        figures = self.wake(bump="-7m", offset="-4m", i_draw="-10u")
+        self.assertNear(number(figures, "hold_mv"), 7.0, 0.02)
+        self.assertNear(number(figures, "pre_error_mv"), 4.0, 0.02)
+        self.assertNear(number(figures, "q_vin_pc"), -8.0, 0.02)
+
+    def test_wake_hold_ends_at_precharge(self):
+        # A bump during the precharge is not a failure to hold
+        figures = self.wake(bump_at="600n")
+        self.assertLess(number(figures, "hold_mv"), 0.1)
+
+    def test_wake_precharge_error_at_its_end(self):
+        # The line is 1.6 V from vin when the precharge starts: the error is read at its end
+        figures = self.wake(t_pre_end="1.2u")
+        self.assertNear(number(figures, "pre_error_mv"), 3.0 - 1603 * math.exp(-10), 0.02)
 
     def test_wake_without_ready_fails(self):
-        figures, _, _ = run_bench("wake", "standin_wake.spice", dict(
-            bump="5m", t_pre="500n", t_start="700n", tau_wake="50n", t_ready="10u"))
+        figures = self.wake(t_ready="10u")
         self.assertEqual(figures.get("t_ready_ns"), "failed")
+        self.assertEqual(figures.get("q_vin_pc"), "failed")
+
+    def test_wake_precharge_never_ends_fails(self):
+        figures = self.wake(t_pre_end="10u")
+        self.assertEqual(figures.get("hold_mv"), "failed")
+        self.assertEqual(figures.get("pre_error_mv"), "failed")
 
     # Supply pins: power and current from known sources, signs included
     def test_power_known_value(self):

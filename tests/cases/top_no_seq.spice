@@ -1,0 +1,7 @@
+* Top level without its sequencer
+
+.subckt rld_top vddh vddl vss vin vout iref clk rst_n en mode ready
+xdetect vddh vddl vss absent rld_vddl_detect
+xls_en vddh vddl vss bias_en en_h en_hb absent rld_ls
+xwire_bias_en bias_en vss cparasitic C=5f
+.ends rld_top
