@@ -14,7 +14,7 @@ LAYOUT := build/layout/rld_amp.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout_png typical test clean
+.PHONY: all netlists layout layout_png typical crossings test clean
 
 all: typical
 
@@ -69,6 +69,10 @@ layout_png: $(LAYOUT)
 # Run every bench at the typical corner and print the results
 typical: netlists
 	sh scripts/typical.sh $(CONFIG) $(BENCHES)
+
+# Run each block's shortest bench at the crossings of the ranges (outside CI)
+crossings: netlists
+	sh scripts/crossings.sh
 
 # Build from source, run the whole sign-off and print what is pending
 test:

@@ -366,39 +366,3 @@ C {devices/lab_pin.sym} 1860 530 1 0 {name=l106 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1820 500 0 0 {name=l107 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 1860 500 2 0 {name=l108 sig_type=std_logic lab=vss}
 T {g9 held at vss at power-down, not left floating} 1900 450 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 800 0 0 {name=Cw1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 0 770 3 0 {name=l109 sig_type=std_logic lab=a}
-C {devices/lab_pin.sym} 0 830 1 0 {name=l110 sig_type=std_logic lab=vss}
-T {estimated wire load} 30 750 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 240 800 0 0 {name=Cw2
-model=cparasitic
-C=10f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 240 770 3 0 {name=l111 sig_type=std_logic lab=nz}
-C {devices/lab_pin.sym} 240 830 1 0 {name=l112 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 800 0 0 {name=Cw3
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 770 3 0 {name=l113 sig_type=std_logic lab=drive}
-C {devices/lab_pin.sym} 480 830 1 0 {name=l114 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 800 0 0 {name=Cw4
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 770 3 0 {name=l115 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 720 830 1 0 {name=l116 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 800 0 0 {name=Cw5
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 960 770 3 0 {name=l117 sig_type=std_logic lab=vbp}
-C {devices/lab_pin.sym} 960 830 1 0 {name=l118 sig_type=std_logic lab=vss}

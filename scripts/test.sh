@@ -7,6 +7,10 @@ status=0
 echo "== build"
 make netlists
 
+# Measure two of the kit's rules on the drawn core
+echo "== own rule check on the drawn core"
+python3 layout/rule_check.py build/layout/rld_amp.gds --top rld_amp || status=1
+
 # Test the benches' own measurements
 echo "== measurement tests"
 python3 tests/test_block_measures.py

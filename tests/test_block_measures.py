@@ -122,6 +122,29 @@ class BlockMeasures(unittest.TestCase):
         self.assertFailed(figures, log, "rz_gm5_fast")
         self.assertFailed(figures, log, "rz_gm5_lp")
 
+    # Core alone: one two-pole loop, the bench's own bias
+    def core(self, **changes):
+        params = dict(gain=1000, pole1=10e3, pole2=20e6, polarity=1)
+        params.update(changes)
+        return bench("core", "standin_core.spice", params)
+
+    def test_core_known_margin(self):
+        figures, _, _ = self.core()
+        self.assertLoop(figures, "fast", 1000, 10e3, 20e6)
+
+    def test_core_other_poles(self):
+        # A second pole four times lower costs about 20 degrees
+        figures, _, _ = self.core(gain=3000, pole1=3e3, pole2=5e6)
+        self.assertLoop(figures, "fast", 3000, 3e3, 5e6)
+
+    def test_core_positive_feedback_fails(self):
+        figures, _, log = self.core(polarity=-1)
+        self.assertFailed(figures, log, "pm_fast_deg")
+
+    def test_core_never_at_unity_fails(self):
+        figures, _, log = self.core(gain=0.5)
+        self.assertFailed(figures, log, "pm_fast_deg")
+
     # Supply rejection: coupling c through a pole p reads -20 log10(c) + 10 log10(1 + (f/p)^2)
     def psrr(self, coupling, pole):
         figures, _, log = bench("psrr", "standin_ripple.spice",

@@ -1,0 +1,30 @@
+"""Layout picture: writes doc/rld_amp_layout.png from build/layout/rld_amp.gds."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rld_amp.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/rld_amp_layout.png"
+colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
+shown = {"NWell", "Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1"}
+
+# Load the layout in the kit's colours, drawing layers only
+view = lay.LayoutView()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.load_layout(gds, True)
+view.load_layer_props(colours)
+for layer in view.each_layer():
+    name, _, purpose = layer.name.partition(".")
+    layer.visible = name in shown and purpose == "drawing"
+view.max_hier()
+
+# Write about 7 pixels per um
+box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
+width = 1600
+height = round(width * box.height() / box.width())
+view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
+print(f"wrote {png}, {width} x {height} pixels")
