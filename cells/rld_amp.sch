@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 980 -50 2 0 {name=l28 sig_type=std_logic lab=vss}
 T {second stage: gm5 = 3 mS at 250 uA, above 2 gm1 CL/Cc; VGS5 = VGS3} 1020 -100 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 720 -250 0 0 {name=M9
 l=1u
-w=210u
+w=220u
 ng=10
 m=1
 model=sg13_hv_nmos
@@ -116,7 +116,7 @@ C {devices/lab_pin.sym} 740 -280 3 0 {name=l29 sig_type=std_logic lab=a}
 C {devices/lab_pin.sym} 740 -220 1 0 {name=l30 sig_type=std_logic lab=nz}
 C {devices/lab_pin.sym} 700 -250 0 0 {name=l31 sig_type=std_logic lab=g9}
 C {devices/lab_pin.sym} 740 -250 2 0 {name=l32 sig_type=std_logic lab=vss}
-T {nulling: triode, VGS9 = VGS10; W9 = 0.84 W5 centres Rz gm5 on 1 over the corners (simulated)} 780 -300 0 0 0.25 0.25 {}
+T {nulling: triode, VGS9 = VGS10; W9 = 0.88 W5 centres Rz gm5 between its extremes over corners and mismatch (simulated)} 780 -300 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1360 -250 0 0 {name=Cc1
 model=cap_cmim
 w=22.35e-6

@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and reviewed again after the first
-cut was planned. Each finding below gives the case that fails, its severity, the
-fix taken (or the reason for none), and the test or run that covers it. Rows R1
-to R8 come from the first round, rows C1 to C4 from the second. The bench and row
-names are those of ``signoff/rld.toml``.
+The plan was reviewed before any design work, again after the first cut was
+planned, and once more after the first cut was built. Each finding below gives
+the case that fails, its severity, the fix taken (or the reason for none), and
+the test or run that covers it. Rows R1 to R8 come from the first round, rows
+C1 to C4 from the second, rows D1 to D5 and D8 from the third (D6, D7, D9 and
+D10 concern the model and the sequencer's bench, which are not built yet). The
+bench and row names are those of ``signoff/rld.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -105,3 +107,67 @@ names are those of ``signoff/rld.toml``.
      - serious
      - Only the en synchroniser holds the gate open.
      - Bench pd wakes in fast mode and powers down with mode left at 1.
+   * - D1
+     - At wake-up the bias bank turns M6 on about 40 ns before the replica
+       brings node A up, so M6 alone slews the floating line (0.63 to 1.37 V
+       in the settling bench at tt). The precharge then dumps the line onto
+       vin, the step couples through Cc into node A, and the output stage
+       fights the switch: the line is still 41 mV from vin when PRE ends.
+     - serious
+     - The second stage drives the line through a switch (Mon, Mop) that is
+       open while parked or powered down. While parked the amplifier runs in
+       unity gain on its own drive node, so its bias, node A, M9's gate and
+       Cc's charge settle without touching the line, and the precharge switch
+       alone sets the line. The sequencer raises park one cycle before
+       bias_en, so the switch is open before the amplifier's power-down input
+       falls. The tail cut and the park switch on node A are gone.
+     - Project rows wake_hold (at most 20 mV from en to the precharge) and
+       wake_precharge (within 5 mV of vin as PRE ends) on the wake bench at
+       every corner; the bench also prints the charge drawn from vin.
+   * - D2
+     - The sign-off took 67 minutes against the aim of 30: the sequencer's 740
+       transistors at a 0.2 ns step cost about 2.5 CPU-minutes per simulated
+       microsecond, and the frame at ss_cold alone took an hour.
+     - serious
+     - The frame, settling and wake benches run the synthesised sequencer as
+       gate-level Verilog in ngspice's co-simulation (Icarus), from a top
+       level generated out of ``spice/rld_top.spice``. The pd and power
+       benches keep the transistor-level sequencer, whose current is their
+       figure.
+     - CI time on a clean clone, and each bench's CPU time per corner, in the
+       design notes.
+   * - D3
+     - The mode synchroniser's first stage fed logic: a metastable mode_meta
+       could reach the ready and count flops through mode_change.
+     - minor
+     - fast is a third stage behind two synchroniser stages, and a mode change
+       is the difference of the second and third, both settled.
+     - Frame checkpoints mode_low_power and mode_fast; the sequencer's own
+       bench once built.
+   * - D4
+     - The loop bench read Rz and gm5 from device probes
+       (@n.xamp_fast.xm5...), which an extracted netlist renumbers: the run
+       would be void and six rows would lose their figures.
+     - serious
+     - Every amplifier quantity comes from terminals and labelled nets. A
+       copy of the amplifier with its output at AC ground gives gm5 and Cc
+       from the current leaving it and the nets a, nz and drive, and Rz from
+       the ratio across M9 and Cc. The nets are labelled in the core's top
+       cell.
+     - Loop bench on the extracted core: pm_fast, pm_lp, gain_fast, gain_lp,
+       rz_gm5_fast and rz_gm5_lp at every corner.
+   * - D5
+     - The kit's Magic cap_cmim generator clamps each side at 30 um, while Cc
+       was one 44.7 um square: drawn as one device it would be 1.35 pF, fail
+       LVS and leave the loop near 45 degrees of margin.
+     - serious
+     - Cc is four equal 22.35 um units, in the schematic and the layout.
+     - lvs of signoff/rld_amp.toml; pm_fast on the extracted core; the
+       extracted Cc in the design notes.
+   * - D8
+     - The lock gained the drawn core's limits file: until the project holds
+       an equal copy, every configuration's lock check fails.
+     - serious
+     - The copy was the first change made for the drawn core.
+     - Lock check of both configurations.
+

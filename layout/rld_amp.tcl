@@ -248,7 +248,7 @@ mos M10 sg13_hv_nmos 10 1 4 135.0 $nmos_y
 sds M10 g9 n4 rep n1
 gate M10 1 g9 n4
 # M9's longer fingers reach below the row, inside a tie ring of their own
-mos M9 sg13_hv_nmos 21 1 10 143.0 [expr {$nmos_y + 10.0 - 21.0}]
+mos M9 sg13_hv_nmos 22 1 10 143.0 [expr {$nmos_y + 10.0 - 22.0}]
 sds M9 a n2 nz n5
 gate M9 5 g9 n4
 
@@ -351,9 +351,9 @@ tie hvpsd hvpsc 1.0 0.8 142.1 1.2
 rect metal1 1.0 0.5 142.1 1.5
 rect metal2 1.0 0.5 141.0 1.5
 via1_row 1.0 141.0 0.65
-tie hvpsd hvpsc 141.7 -8.9 142.1 15.0
-tie hvpsd hvpsc 141.7 -8.9 158.2 -8.5
-tie hvpsd hvpsc 157.8 -8.9 158.2 15.0
+tie hvpsd hvpsc 141.7 -9.9 142.1 15.0
+tie hvpsd hvpsc 141.7 -9.9 158.2 -9.5
+tie hvpsd hvpsc 157.8 -9.9 158.2 15.0
 tie hvpsd hvpsc 157.8 0.8 172.0 1.2
 tie hvpsd hvpsc 90.2 0.8 90.6 15.0
 tie hvpsd hvpsc 90.2 14.6 158.2 15.0
