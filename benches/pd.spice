@@ -17,7 +17,7 @@ vsrc src 0 1.2
 
 .control
 save v(ready) v(vddh) v(vddl) i(vvddh) i(vvddl)
-tran 0.2n 3.6u
+tran 0.2n 2.6u
 
 * Check the run reached its end, the driver woke and went down again
 let t_end = time[length(time) - 1]
@@ -25,12 +25,12 @@ let t_ready = -1
 let t_down = -1
 meas tran t_ready when v(ready)=0.6 rise=1
 meas tran t_down when v(ready)=0.6 fall=1
-let valid = t_end ge 3.6u * 0.999 and t_ready gt 0 and t_down gt t_ready and t_down lt 1.6u
+let valid = t_end ge 2.6u * 0.999 and t_ready gt 0 and t_down gt t_ready and t_down lt 1.6u
 
-* Average the current of the IP's two supply pins, clock running
+* Average the current of the IP's two supply pins over 20 clock periods
 let i_pins = -(i(vvddh) + i(vvddl))
 let i_avg = -1
-meas tran i_avg avg i_pins from=1.6u to=3.6u
+meas tran i_avg avg i_pins from=1.6u to=2.6u
 
 * Print the power-down current
 if valid eq 0 or i_avg < -0.5
