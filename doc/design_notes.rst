@@ -16,35 +16,110 @@ Input polarity
 Park could not hold node A
    With park tying node A to the replica's gate (M11) and the pair still
    running, the pair's full imbalance at wake-up (vin at 1.6 V, vout at 0 V)
-   pulled up to I7/2 through the 2 um park switch. Node A moved by tens of
-   millivolts, M5's current changed by far more than its quiescent value, and
-   the amplifier slewed the line to vin during BIAS, before the precharge
-   (wake bench at tt: vout reached 1.59 V before PRE). A series PMOS (Mcut,
-   gate on park) now cuts the tail current while parked, so the first stage
-   draws nothing and node A rests on the replica. During BIAS the line drifts
-   only to the output stage's own balance point, where M5's and M6's currents
-   meet (wake bench at tt in the sign-off run: vout_bias_mv = 799 mV from
-   0 V), and the precharge switch then sets it to vin. The architecture's park switch alone would not
-   have done this.
+   pulled up to I7/2 through the 2 um park switch, and the amplifier slewed
+   the line to vin during BIAS (wake bench at tt: vout reached 1.59 V before
+   PRE). A series PMOS that cut the tail while parked was the first fix. The
+   output switch below replaced both it and the park switch.
 
-Replica ratio
-   M11 is 2 of M5's 25 fingers, so the replica runs at 1:12.5 and I12 is
-   20 uA in fast mode and 2.5 uA in low-power mode, not the planned 25 and
-   3 uA. W9 = 0.8 W5 gives Rz times gm5 of 1.05 (fast) and 1.03
-   (low-power) at tt in the loop bench.
+Line pushed at wake-up
+   Even with the tail cut, a parked output stage could not hold the line. At
+   BIAS the bank turned M6 on about 40 ns before the replica brought node A
+   up, so M6 alone slewed the floating line (settling bench at tt: 0.63 to
+   1.37 V; wake bench: 0 to 0.8 V). During PRE the line's step coupled
+   through Cc into node A, which the replica's 20 uA could not hold, and the
+   output stage fought the precharge switch: the line was 41 mV from vin when
+   PRE ended. Scratch runs of the analog blocks, with the sequencer's outputs
+   driven by sources, then showed that no parked stage holds the line: a
+   stage left on settles the floating line at its own balance point, and
+   with both halves switched off the line still moved 15 to 18 mV, through
+   M5's channel charge and through Cc as node A came up.
+
+   The second stage now drives its own node, drive, and reaches the line
+   through a transmission gate (Mon 100/0.45 um, Mop 200/0.45 um, 18 to
+   57 ohm over 0.8 to 1.6 V and the corners, which costs about 1.5 degrees of
+   margin with 10 pF). While parked or powered down the gate is open and M1
+   takes its feedback from drive, so the amplifier settles in unity gain on
+   drive: its bias, node A, M9's gate and Cc's charge reach their operating
+   point without the line, and the precharge switch alone sets the line. In
+   the same scratch runs the line moved by 0.1 mV from en to PRE and was
+   within 0.03 mV of vin at PRE's end, in both modes, from 0 V and from
+   1.6 V, at all four corners.
+
+Race of the level shifters at BIAS
+   The gate is closed by run = not (pd or park), decoded in the core from two
+   level shifters' outputs. When bias_en and park rose on the same clock
+   edge, a shifter 2 ns faster on en than on park closed the gate for a moment
+   and the line moved 60 mV (scratch run). The sequencer now raises park one
+   cycle before bias_en (state PARK), so only one input of the decode changes
+   at a time.
 
 Step at power-down
-   When pd pulled node A (about 0.7 V) to vss while M9 still conducted, Cc
-   coupled the fall onto the output: the held line stepped down by 168 mV at
-   tt, 200 mV at ss_cold and 139 mV at ff_hot (scratch runs of the analog
-   blocks with the sequencer's outputs driven by sources). Moff9 now pulls
-   M9's gate to vss at power-down, so nz floats and the fall no longer reaches
-   the line: the step is 10 mV at tt, 12 mV at ss_cold and 9 mV at ff_hot.
-   After the step the line droops by about 0.5 mV/us at tt and 0.7 mV/us at
-   ff_hot, mostly the subthreshold leakage of the 250 um M5. The frame
-   bench's isolation checkpoint therefore compares vout just before and
-   0.4 us after vin steps, which a closed precharge switch would move by
-   nearly 0.8 V, rather than over the whole off period.
+   With the first cut, pd pulled node A to vss while M9 still conducted and
+   Cc coupled the fall onto the line (168 mV at tt); Moff9, which pulls M9's
+   gate to vss at power-down, brought that to 10 mV. With the output switch,
+   the line steps by 25 mV at tt, 17 mV at ss_cold, 16 mV at ss_hot and 33 mV
+   at ff_hot (scratch runs, schematic): pd turns M6 off about a nanosecond
+   before node A has fallen, while the switch is still closed, and M5 pulls
+   the line down. Parking for one cycle before pd reduced it to 10 to 24 mV,
+   but needs two more sequencer states, so that no decode input changes
+   together with another. That was not done: no row bears on the held line's
+   level, and the next wake's precharge sets it again.
+
+Replica ratio
+   M11 and M10 are each 4 of M5's 10 um fingers, so the replica runs at 1:6.25
+   and I12 is 40 uA in fast mode and 5 uA in low-power mode. With 2 fingers,
+   20 mismatch samples of the low-power loop spread Rz times gm5 over 1.00 to
+   1.19 at tt and up to 1.32 at ss_cold; with 4 fingers the spread at tt was
+   0.97 to 1.10 and its sigma fell by about a third. W9 = 0.88 W5 (220 um) puts the extremes over every locked
+   and crossing corner with 20 mismatch samples at 0.86 and 1.19, against the
+   project's band of 0.8 to 1.25 (extracted core, make crossings).
+
+Rz read from labelled nets
+   An extracted core has no device names, so the loop bench reads gm5, Cc
+   and Rz from the nets a, nz and drive of a copy whose output is at AC
+   ground. On the schematic at tt this reads Rz times gm5 4 to 5% above
+   gm5/gds9 taken from the devices themselves: M9's gate and junction
+   capacitance at nz and the other capacitance at drive fold into the
+   ratios. The figure is kept as measured; it is the one the rows judge.
+
+Coupling across the output switch
+   As first drawn, the output switch's interleaved fingers, with the kit
+   generator's metal2 straps over source and drain, coupled drive to out by
+   47.5 fF. While parked the amplifier moves drive from 0 V to vin, and the
+   line moved 12.8 mV from en to PRE at tt (extracted core, wake bench;
+   limit 20 mV). With metal1 only over the diffusion the coupling is
+   25.7 fF and the line moves 6.3 to 7.8 mV at every crossing corner.
+
+Nulling slip without an operating point
+   With M9's gate on rep (the planted fault), nz has no DC path, and the
+   loop bench found no operating point and ran for more than 15 minutes at
+   tt. The fault is therefore aimed at the core bench of the drawn core's
+   configuration, which gives every node 1 Tohm to ground (.option rshunt),
+   and read pm_fast of -6.2 to -4.7 degrees with the fault at the four
+   corners (W9 = 210 um).
+
+Drawn core
+----------
+
+``layout/rld_amp.tcl`` draws the core with the kit's Magic device generators
+and explicit wires: 232 x 53 um, 12,186 um2 (signoff run of
+``signoff/rld_amp.toml``). The pair is D ABBA ABBA D in 20 um units of two
+fingers, the mirror D ABBA D in 10 um units; M5, M11, M10 and M9 sit side by
+side with the same finger and orientation. Cc is four 22.35 um cap_cmim
+units; the extracted total is 3.07 pF by the kit's figures, plus 10 fF of
+nz to drive wiring, and the extracted core's pm_fast at tt moved by 0.03
+degrees against the schematic without wire loads.
+
+Facing wide lines that the kit's deck passes
+   Two 0.4 um Metal1 lines 0.21 um apart over a 2 um run, and two 0.5 um
+   Metal3 lines 0.23 um apart, pass the kit's KLayout deck: its wide-metal
+   spacing checks hide a gap behind the lines' own edges. The project's rule
+   script (``layout/rule_check.py``) measures without that shielding and
+   flags both; its tests hold those cases. The script also reads LU.b as the
+   specification states it, every part of an N+ area within 20 um of a tie,
+   where the kit's deck flags an area only when no part of it is that close.
+   On the drawn core both counts are 0, and the farthest N+ point is 7.85 um
+   from a tie.
 
 Level shifters, detector and precharge
 --------------------------------------
@@ -96,7 +171,111 @@ Standard-cell leakage three times the plan
 
 Clock buffer fanout
    The first split of the gated clock put ten flops on one buffer, beyond the
-   kit Liberty's fanout limit of 8; it is now 8 and 6.
+   kit Liberty's fanout limit of 8. With the third mode stage there are 15
+   flops: the synchronisers and the three phase flops take one buffer (8),
+   ready and the count the other (7).
+
+Crossings of the ranges
+-----------------------
+
+``make crossings`` runs each block's shortest bench at the crossings of the
+specification's ranges that no locked corner pairs: loop (amplifier and bias
+bank, with 20 mismatch samples), ls (shifters, VDDL detector and the
+precharge switch's step) and wake (the whole circuit, sequencer acting, in
+co-simulation). The corners are in ``signoff/crossings/rld_crossings.toml``:
+slow and cold (as ss_cold), fast and hot at 2.97 V and VDDL 1.08 V, slow
+transistors with fast passives and fast transistors with slow passives, sf
+and fs at -40 and 85 C, and VDDH 3.63 V with VDDL 1.08 V at ss and sf, cold.
+The last run, on the extracted core, met every row at every crossing; no
+block stopped working, so none was mended and no crossing became a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pm fast / lp (deg)
+     - Rz gm5 fast / lp
+     - Rz gm5 lp, 20 samples
+     - ls delay, split (ns)
+     - wake (ns)
+     - hold (mV)
+   * - ss, -40 C, 2.97 V, 1.08 V
+     - 65.0 / 69.1
+     - 1.048 / 1.086
+     - 1.00 to 1.18
+     - 6.77 / 5.46
+     - 579
+     - 6.3
+   * - ff, 85 C, 2.97 V, 1.08 V
+     - 60.7 / 65.3
+     - 0.968 / 0.929
+     - 0.87 to 0.99
+     - 8.37 / 6.68
+     - 596
+     - 6.3
+   * - ss, bcs passives, -40 C
+     - 60.3 / 64.7
+     - 1.058 / 1.096
+     - 1.01 to 1.19
+     - 6.75 / 5.45
+     - 579
+     - 6.3
+   * - ff, wcs passives, 85 C, 3.63 V
+     - 65.9 / 69.8
+     - 0.967 / 0.923
+     - 0.86 to 0.99
+     - 6.55 / 6.55
+     - 620
+     - 7.3
+   * - sf, -40 C
+     - 62.7 / 66.8
+     - 1.053 / 1.084
+     - 1.00 to 1.18
+     - 5.44 / 4.91
+     - 606
+     - 7.1
+   * - sf, 85 C
+     - 63.2 / 67.8
+     - 0.975 / 0.943
+     - 0.88 to 1.01
+     - 7.99 / 7.19
+     - 613
+     - 7.0
+   * - fs, -40 C
+     - 63.4 / 67.2
+     - 1.047 / 1.067
+     - 0.98 to 1.16
+     - 5.30 / 4.76
+     - 609
+     - 7.0
+   * - fs, 85 C
+     - 64.1 / 68.2
+     - 0.972 / 0.932
+     - 0.87 to 1.00
+     - 7.78 / 6.96
+     - 619
+     - 7.0
+   * - ss, -40 C, 3.63 V, 1.08 V
+     - 65.5 / 69.2
+     - 1.053 / 1.087
+     - 1.00 to 1.18
+     - 5.46 / 5.46
+     - 614
+     - 7.8
+   * - sf, -40 C, 3.63 V, 1.08 V
+     - 62.9 / 66.8
+     - 1.055 / 1.084
+     - 1.00 to 1.18
+     - 5.07 / 5.07
+     - 609
+     - 7.7
+
+The precharge error at PRE's end was 0.006 to 0.020 mV at every crossing.
+The split column is the shifter's delay at VDDH 3.63 V with that crossing's
+VDDL. The first run, with W9 = 210 um, also met every row, but the
+low-power Rz gm5 of one mismatch sample reached 1.22 to 1.23 at three cold
+crossings, close to the band's 1.25; W9 was then widened to 220 um (see
+Replica ratio).
 
 Simulation
 ----------
@@ -106,16 +285,87 @@ Timestep too small in the standard cells
    'timestep too small', at a clock edge, on a node inside a bench buffer or
    on iref. Two changes made the runs complete: 2 ns edges at the bench
    sources (the kit buffers sharpen them again) and a maximum step of 0.2 ns
-   in every deck that runs the sequencer. With 0.5 ns or more, or with a
-   looser truncation tolerance, runs at tt stopped at random clock edges.
-   The standard cells set the run time: about 2.5 minutes of CPU for each
-   microsecond simulated at tt, and up to twice that at ss_cold, because
-   every one of the sequencer's 740 transistors is evaluated at every 0.2 ns
-   step whether it switches or not. The benches are kept short for that
-   reason (the frame bench runs the low-power step during the mode change's
-   SETTLE), but the whole sign-off still takes about 70 minutes on 8 cores,
-   beyond the specification's aim of 30 minutes; the frame at ss_cold alone
-   takes about an hour.
+   in every deck that runs the sequencer as transistors. With 0.5 ns or
+   more, or with a looser truncation tolerance, runs at tt stopped at random
+   clock edges. The standard cells then set the run time: about 2.5 minutes
+   of CPU for each microsecond simulated at tt, and up to twice that at
+   ss_cold, because each of the sequencer's 740 transistors is evaluated at
+   every step whether it switches or not.
+
+Sign-off over the time aim
+   The whole sign-off took 67 to 70 minutes on 8 cores, against the
+   specification's aim of 30; the frame at ss_cold alone took about an hour.
+   The frame, settling and wake benches now run the synthesised sequencer as
+   gate-level Verilog in ngspice's co-simulation (d_cosim with Icarus, the
+   kit's cell models), in a top level that ``flow/cosim_top.py`` writes from
+   ``spice/rld_top.spice``. Only pd and power, whose figures include the
+   logic's current, keep it as transistors. The same netlists gave the same
+   figures both ways at tt (wake 589.4 against 589.8 ns, settling 129.7 and
+   104.6 ns both ways) in a tenth of the CPU time (wake 310 against 28 s).
+   Without the standard cells the co-simulated benches run at a 0.5 ns step:
+   1 ns stopped the frame and both settling benches at ff_hot with
+   'timestep too small' on iref during the supply ramp. The frame's
+   off_current checkpoint no longer sees the logic's current, which the pd
+   bench carries.
+
+Time of each bench
+   The sign-off's report gives each check's time, not each run's. The
+   figures below are therefore two measurements. Before: the wall time of
+   each ngspice run in a sign-off of the previous design (transistor-level
+   sequencer everywhere, schematic amplifier), taken from its run folders'
+   file times; that run shared the machine with other work at low priority,
+   so its times are upper bounds of CPU time (settle_fast and wake at tt took
+   366 and 310 s of CPU when run alone). After: the CPU time (user and
+   system) of ``signoff sim`` of each bench at each corner on the design as
+   it stands, with the extracted core, run alone under ``/usr/bin/time``.
+   The loop's after figures include the 20 mismatch samples that ``signoff
+   sim`` runs at every corner; the sign-off runs them at tt only, and one
+   loop run takes about 8 s. pd runs its two rows at ff_hot, power at tt,
+   offset 40 samples at tt, core (signoff/rld_amp.toml) about 1 s a corner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - Before, tt / ss_cold / ss_hot / ff_hot (s, wall)
+        - After, tt / ss_cold / ss_hot / ff_hot (s, CPU)
+      * - frame
+        - 2339 / 3367 / 2143 / 2176
+        - 214 / 204 / 194 / 215
+      * - settle_lp
+        - 2267 / 3989 / 2242 / 2318
+        - 165 / 172 / 155 / 180
+      * - settle_fast
+        - 608 / 1089 / 614 / 602
+        - 51 / 50 / 47 / 54
+      * - wake
+        - 478 / 1074 / 480 / 711
+        - 45 / 43 / 40 / 47
+      * - pd (two rows, ff_hot)
+        - 1902
+        - 600
+      * - power (tt)
+        - 948
+        - 305
+      * - powerup
+        - 292 / 539 / 311 / 227
+        - 96 / 163 / 91 / 80
+      * - loop
+        - 1 / 1 / 1 / 1
+        - 178 / 160 / 155 / 125
+      * - offset (40 samples, tt)
+        - 18
+        - 60
+      * - ls
+        - 5 / 5 / 4 / 4
+        - 4 / 4 / 4 / 4
+      * - psrr
+        - 1 / 1 / 3 / 1
+        - 2 / 2 / 3 / 3
+
+   The whole of CI, ``bash .ci/run`` on a fresh clone with an empty HOME,
+   took 14 minutes on 8 cores (62 minutes of CPU), and ``make`` 6 minutes;
+   the sign-off of the previous design alone had taken 67 to 70 minutes.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

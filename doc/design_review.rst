@@ -43,9 +43,9 @@ bench and row names are those of ``signoff/rld.toml``.
      - serious
      - park ties node A to the replica's gate through BIAS and PRE, so the
        output stage sits at its quiescent current and the line is charged by
-       the precharge switch.
-     - Frame checkpoint off_isolation; the wake bench prints vout_bias_mv, the
-       most vout reaches during BIAS.
+       the precharge switch. The output switch of D1 later replaced this.
+     - Frame checkpoint off_isolation (fault_precharge_gate is caught there);
+       wake rows wake_hold and wake_precharge.
    * - R4
      - The level shifter's hv NMOS sees 0.18 to 0.24 V of overdrive at ss,
        -40 C and VDDL 1.08 V; with VDDH at 3.63 V a shifter sized on 0.3 V
@@ -84,9 +84,11 @@ bench and row names are those of ``signoff/rld.toml``.
        node A, vbp and out could move settling or phase margin past a limit
        on the circuit that ships while every row passes.
      - serious
-     - Once the core is drawn, its layout key goes into ``signoff/rld.toml``
-       so that every row there runs on the extracted core.
-     - Not built yet: the core's layout is on the pending list.
+     - The core is drawn (``layout/rld_amp.tcl``) and its layout key is in
+       ``signoff/rld.toml``, so every bench that holds the amplifier
+       simulates its extracted layout.
+     - Every row of ``signoff/rld.toml`` except the level shifter's; pm_fast
+       of the core alone in ``signoff/rld_amp.toml``.
    * - C2
      - No row holds the nulling resistance near 1/gm5, so a nulling device
        that no longer tracks would pass every row.

@@ -26,7 +26,7 @@ printf '%s\n' "$@" | xargs -P "${JOBS:-4}" -n 1 sh "$0" "$config" --one
 
 # Print one table of every row
 echo
-echo "Results at tt, schematic netlists (signoff sim)"
+echo "Results at tt (signoff sim): the amplifier core extracted, the other leaf cells as schematics"
 first=yes
 for bench in "$@"; do
   table=build/signoff/$name.sim.$bench/spec/table.md

@@ -4,9 +4,10 @@ This IP drives the reset line of a global-shutter image sensor's pixel array. It
 unity-gain buffer on the 3.3 V domain that copies a reset level between 0.8 V and 1.6 V onto
 a 10 pF line. A 0.8 V step settles to within 1 mV in 400 ns in fast mode, or in 2.5 us in
 low-power mode. Between frames the driver is powered down, and a wake-up sequencer on the
-1.2 V domain, clocked at 20 MHz, brings it back within 1.5 us: it enables the bias, parks
-the output stage while the line is precharged to the input, releases the precharge and
-raises ready once the line has settled. The amplifier is a two-stage Miller design whose
+1.2 V domain, clocked at 20 MHz, brings it back within 1.5 us: it parks the amplifier behind
+its output switch, enables the bias while the amplifier settles on its own output stage,
+precharges the line to the input, then connects the amplifier to the line and raises ready
+once the line has settled. The amplifier is a two-stage Miller design whose
 nulling resistor is a triode MOS driven from a replica of the second stage, so that its
 resistance follows 1/gm5 in both modes and at every corner.
 
@@ -32,43 +33,59 @@ resistance follows 1/gm5 in both modes and at every corner.
 
 ## Results
 
-Every figure below comes from the whole sign-off, `signoff run signoff/rld.toml`, as CI ran it
-(`bash .ci/run` on a fresh clone of the commit that added these benches). All are from
-transistor-level schematic netlists with estimated wire loads; no layout has been drawn yet.
-"tt" is the typical corner (VDDH 3.3 V, VDDL 1.2 V, 27 C); the worst figure is taken over
-tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot (2.97 V, 1.08 V, 85 C) and ff_hot (3.63 V,
-1.32 V, 85 C), or over the corners that a row names. The verdict of that run was
-`SIGNOFF OPEN`: every row that is built was met, and the rows still to be built are on the
-pending list.
+Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
+clone of commit 1300806, which ran `signoff run signoff/rld.toml` and `signoff run
+signoff/rld_amp.toml`. The amplifier core (rld_amp) is drawn, and every bench that holds it
+simulates its extracted layout; the bias bank, level shifters, VDDL detector and precharge switch
+are schematics with estimated wire loads. "Extracted" below marks a figure from a bench with the
+extracted core, "schematic" one whose bench holds no amplifier. The frame, settling and wake
+benches run the sequencer as its gate-level netlist in ngspice's co-simulation; pd, power and
+powerup run it as the kit's transistor netlists. "tt" is the typical corner (VDDH 3.3 V, VDDL
+1.2 V, 27 C); the worst figure is taken over tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot
+(2.97 V, 1.08 V, 85 C) and ff_hot (3.63 V, 1.32 V, 85 C), or over the corners that a row names.
+The verdicts were `SIGNOFF OPEN` for signoff/rld.toml, with every built row met and only the
+rows on the pending list open, and `SIGNOFF PASS` for signoff/rld_amp.toml.
 
-| Row | Bench | Limit | tt | Worst, corner | Status |
-|---|---|---|---|---|---|
-| settle_fast_rise: fast 0.8 to 1.6 V step to 1 mV | settle_fast | at most 400 ns | 110.1 ns | 130.8 ns, ss_hot | met |
-| settle_fast_fall: fast 1.6 to 0.8 V step to 1 mV | settle_fast | at most 400 ns | 103.4 ns | 122.8 ns, ss_hot | met |
-| settle_lp_rise: low-power 0.8 to 1.6 V step to 1 mV | settle_lp | at most 2500 ns | 690.3 ns | 799.8 ns, ss_hot | met |
-| settle_lp_fall: low-power 1.6 to 0.8 V step to 1 mV | settle_lp | at most 2500 ns | 537.1 ns | 653.6 ns, ss_hot | met |
-| pm_fast: phase margin, fast, 10 pF | loop | at least 55 deg | 66.4 deg | 64.2 deg, ff_hot | met |
-| pm_lp: phase margin, low-power, 10 pF | loop | at least 55 deg | 69.4 deg | 67.3 deg, ff_hot | met |
-| wake: en to vout within 1 mV, fast | wake | at most 1500 ns | 598.5 ns | 618.3 ns, ss_hot | met |
-| offset: mean +/- 3 sigma, 40 samples | offset | within +/- 15 mV | -5.5 to +6.6 mV | tt only | met |
-| power_fast: both supplies, fast | power | at most 1.7 mW | 1.146 mW | tt only | met |
-| pd_current: both supplies, powered down | pd | at most 1 uA | | 0.828 uA, ff_hot only | met |
-| function_tt: frame checkpoints failed | frame | 0 | 0 | tt only | met |
-| function: frame checkpoints failed | frame | 0 | 0 | 0 at every corner | met |
-| gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.7 dB, ff_hot | met |
-| gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.3 dB | 83.1 dB, ff_hot | met |
-| psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 98.8 dB | 94.4 dB, ss_hot | met |
-| model_settle: model against transistors | model | at most 15 % | | | not built, pending |
-| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | seq_tb, seq_reset, seq_flow | | | | not built, pending |
-| rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.048 | 1.096, ss_cold | met |
-| rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 1.034 | 1.129, ss_cold | met |
-| ls_delay (own row): level shifter, either edge | ls | at most 50 ns | 6.66 ns | 9.96 ns, ss_hot | met |
-| ls_split_supply (own row): VDDH 3.63 V, VDDL 1.08 V | ls | at most 50 ns | | 5.46 ns, ss_cold only | met |
-| pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.687 uA, ff_hot only | met |
-| powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.025 uA | 0.035 uA, ff_hot | met |
+| Row | Bench | Limit | tt | Worst, corner | Source | Status |
+|---|---|---|---|---|---|---|
+| settle_fast_rise: fast 0.8 to 1.6 V step to 1 mV | settle_fast | at most 400 ns | 132.9 ns | 151.1 ns, ss_hot | extracted | met |
+| settle_fast_fall: fast 1.6 to 0.8 V step to 1 mV | settle_fast | at most 400 ns | 103.1 ns | 123.3 ns, ss_hot | extracted | met |
+| settle_lp_rise: low-power 0.8 to 1.6 V step to 1 mV | settle_lp | at most 2500 ns | 693.5 ns | 810.0 ns, ss_hot | extracted | met |
+| settle_lp_fall: low-power 1.6 to 0.8 V step to 1 mV | settle_lp | at most 2500 ns | 613.5 ns | 652.4 ns, ss_hot | extracted | met |
+| pm_fast: phase margin, fast, 10 pF | loop | at least 55 deg | 63.6 deg | 61.3 deg, ff_hot | extracted | met |
+| pm_lp: phase margin, low-power, 10 pF | loop | at least 55 deg | 67.8 deg | 65.6 deg, ff_hot | extracted | met |
+| pm_fast of the core alone, bias from the bench (signoff/rld_amp.toml) | core | at least 55 deg | 63.2 deg | 60.9 deg, ff_hot | extracted | met |
+| wake: en to vout within 1 mV, fast | wake | at most 1500 ns | 612.1 ns | 616.9 ns, ff_hot | extracted | met |
+| offset: mean +/- 3 sigma, 40 samples | offset | within +/- 15 mV | -5.6 to +7.0 mV | tt only | extracted | met |
+| power_fast: both supplies, fast | power | at most 1.7 mW | 1.217 mW | tt only | extracted | met |
+| pd_current: both supplies, powered down | pd | at most 1 uA | | 0.849 uA, ff_hot only | extracted | met |
+| function_tt: frame checkpoints failed | frame | 0 | 0 | tt only | extracted | met |
+| function: frame checkpoints failed | frame | 0 | 0 | 0 at every corner | extracted | met |
+| gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.7 dB, ff_hot | extracted | met |
+| gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.3 dB | 83.1 dB, ff_hot | extracted | met |
+| psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 105.6 dB | 100.3 dB, ss_hot | extracted | met |
+| model_settle: model against transistors | model | at most 15 % | | | | not built, pending |
+| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | seq_tb, seq_reset, seq_flow | | | | | not built, pending |
+| rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.009 | 1.048, ss_cold | extracted | met |
+| rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 0.996 | 0.932, ff_hot | extracted | met |
+| rz_gm5_fast_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.961 to 1.028 | tt only | extracted | met |
+| rz_gm5_lp_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.926 to 1.074 | tt only | extracted | met |
+| wake_hold (own row): line movement from en to PRE | wake | at most 20 mV | 7.03 mV | 7.33 mV, ff_hot | extracted | met |
+| wake_precharge (own row): line against vin as PRE ends | wake | at most 5 mV | 0.011 mV | 0.031 mV, ss_hot | extracted | met |
+| ls_delay (own row): level shifter, either edge | ls | at most 50 ns | 6.66 ns | 9.96 ns, ss_hot | schematic | met |
+| ls_split_supply (own row): VDDH 3.63 V, VDDL 1.08 V | ls | at most 50 ns | | 5.46 ns, ss_cold only | schematic | met |
+| pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.701 uA, ff_hot only | extracted | met |
+| powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.025 uA | 0.035 uA, ff_hot | extracted | met |
 
-The sign-off took about 70 minutes on 8 cores. Most of it is the frame bench at ss_cold:
-the sequencer runs as the kit's transistor netlists, at a 0.2 ns step.
+The drawn core passed DRC (the kit's KLayout deck) and LVS, 12,186 um2, and the project's own
+check of LU.b and the wide-metal spacing rules found no violation (farthest N+ point 7.85 um from
+a substrate tie). The three planted faults were each caught: the precharge gate slip by
+function_tt, the nulling-gate slip by the core's pm_fast (-6.1 to -4.7 deg), the crossed pair
+straps by LVS.
+
+CI took 14 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME), and `make` 6 minutes.
+The crossing runs (`make crossings`, outside CI) met every row at every crossing; the design
+notes (`doc/design_notes.rst`) give their figures and each bench's CPU time per corner.
 
 ## Set-up
 
@@ -83,10 +100,13 @@ bash .ci/run    # the tests: builds from source, runs the measurement tests and 
 
 The project needs:
 
-- `signoff`, the sign-off command. It judges every row of `signoff/rld.toml` over the corners
-  and mismatch. Its last line is the verdict, and only `SIGNOFF PASS` is signed off; `SIGNOFF
-  OPEN` means that everything that failed is on the pending list, `signoff/pending`.
-- ngspice 45, xschem, Yosys (with read_slang) and Python 3.
+- `signoff`, the sign-off command. It judges every row of `signoff/rld.toml` (the whole driver,
+  kind models) and `signoff/rld_amp.toml` (the drawn core, kind analog: DRC, LVS and the
+  extracted core) over the corners and mismatch. Its last line is the verdict, and only
+  `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
+  pending list, `signoff/pending`.
+- ngspice 45 (with its d_cosim code model for Icarus), xschem, Magic, Yosys (with read_slang),
+  Icarus Verilog, and Python 3 with KLayout's Python module.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 
 ## Using the driver
@@ -99,9 +119,12 @@ the run that made it, the wake-up sequence, mode changes, power-down and the pow
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect |
+| `layout/rld_amp.tcl` | the amplifier core, drawn with the kit's Magic device generators |
+| `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules |
 | `rtl/rld_seq.sv` | the sequencer, synthesised by `flow/synth_seq.sh` onto the kit's standard cells |
+| `flow/` | synthesis, the sequencer's transistor netlist writer, and the co-simulation top level's writer and wrapper |
 | `spice/rld_top.spice` | the IP's top level, with its estimated wire loads |
-| `benches/` | ngspice decks, one per bench of `signoff/rld.toml` |
-| `signoff/` | the sign-off configuration, the specification's limits and the pending list |
-| `tests/` | tests of the benches' own measurements, with their stand-in circuits |
-| `doc/` | datasheet, design review table, design notes |
+| `benches/` | ngspice decks, one per bench of the two configurations |
+| `signoff/` | the two sign-off configurations, the specification's limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
+| `tests/` | tests of the benches' own measurements, the rule check and the co-simulation top, with their stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `doc/` | datasheet, design review table, design notes, layout picture |
