@@ -63,7 +63,7 @@ set num_threads=1
 * Re(i / v(a)) = -gm5 - w Cc Im(u). M9 carries Cc's current, so
 * Rz = (v(a) - v(nz)) / (j w Cc (v(nz) - v(drive))). M9's gate and junction
 * capacitance at nz and the rest at drive fold in: on the schematic at tt this
-* reads 4 to 5% above gm5 / gds9 taken from the devices themselves.
+* reads 5 to 6% above gm5 / gds9 taken from the devices themselves.
 ac lin 1 1meg 1meg
 let w = 2 * pi * 1e6
 let y_fast = i(vprobe_fast) / v(xamp_gm_fast.a)

@@ -36,7 +36,7 @@ Line pushed at wake-up
 
    The second stage now drives its own node, drive, and reaches the line
    through a transmission gate (Mon 100/0.45 um, Mop 200/0.45 um, 18 to
-   57 ohm over 0.8 to 1.6 V and the corners, which costs about 1.5 degrees of
+   57 ohm over 0.8 to 1.6 V and the corners, which costs about 2 degrees of
    margin with 10 pF). While parked or powered down the gate is open and M1
    takes its feedback from drive, so the amplifier settles in unity gain on
    drive: its bias, node A, M9's gate and Cc's charge reach their operating
@@ -77,10 +77,11 @@ Replica ratio
 Rz read from labelled nets
    An extracted core has no device names, so the loop bench reads gm5, Cc
    and Rz from the nets a, nz and drive of a copy whose output is at AC
-   ground. On the schematic at tt this reads Rz times gm5 4 to 5% above
-   gm5/gds9 taken from the devices themselves: M9's gate and junction
-   capacitance at nz and the other capacitance at drive fold into the
-   ratios. The figure is kept as measured; it is the one the rows judge.
+   ground. On the schematic at tt this reads Rz times gm5 5 to 6% above
+   gm5/gds9 taken from the devices themselves (1.001 against 0.955 fast,
+   1.000 against 0.944 low-power): M9's gate and junction capacitance at nz
+   and the other capacitance at drive fold into the ratios. The figure is
+   kept as measured; it is the one the rows judge.
 
 Coupling across the output switch
    As first drawn, the output switch's interleaved fingers, with the kit
