@@ -14,7 +14,7 @@ LAYOUT := build/layout/rld_amp.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout_png typical crossings test clean
+.PHONY: all netlists layout layout_png typical crossings test clean seq_flow
 
 all: typical
 
@@ -73,6 +73,10 @@ typical: netlists
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 crossings: netlists
 	sh scripts/crossings.sh
+
+# Route the sequencer with the stock flow and print its figures
+seq_flow:
+	sh flow/seq_flow.sh
 
 # Build from source, run the whole sign-off and print what is pending
 test:

@@ -17,6 +17,10 @@ python3 tests/test_block_measures.py
 python3 tests/test_measures.py
 python3 tests/test_cosim.py
 python3 tests/test_rules.py
+python3 tests/test_model_measures.py
+python3 tests/test_model.py
+python3 tests/test_seq_tb.py
+python3 tests/test_seq_flow_report.py
 
 # Run the whole sign-off of each configuration
 for config in signoff/*.toml; do
