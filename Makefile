@@ -14,7 +14,7 @@ LAYOUT := build/layout/rld_amp.gds
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout_png typical crossings test clean seq_flow
+.PHONY: all netlists layout layout_png typical crossings test clean seq_flow model_params model_records plots
 
 all: typical
 
@@ -66,6 +66,16 @@ $(LAYOUT): layout/rld_amp.tcl
 layout_png: $(LAYOUT)
 	$(PYTHON_EXE) layout/layout_png.py $(LAYOUT) doc/rld_amp_layout.png
 
+# Plots for the datasheet, with matplotlib in a virtual environment of their own
+build/venv/matplotlib.stamp:
+	python3 -m venv build/venv
+	build/venv/bin/pip install -q matplotlib
+	touch $@
+
+plots: netlists build/venv/matplotlib.stamp
+	build/venv/bin/python doc/plots.py --test
+	build/venv/bin/python doc/plots.py
+
 # Run every bench at the typical corner and print the results
 typical: netlists
 	sh scripts/typical.sh $(CONFIG) $(BENCHES)
@@ -73,6 +83,20 @@ typical: netlists
 # Run each block's shortest bench at the crossings of the ranges (outside CI)
 crossings: netlists
 	sh scripts/crossings.sh
+
+# Fit the model at every corner and keep its parameters beside it
+CORNERS := tt ss_cold ss_hot ff_hot
+model_params: netlists
+	signoff sim $(CONFIG) model
+	@mkdir -p model/params
+	for corner in $(CORNERS); do \
+	  cp build/signoff/rld.sim.model/spec/model/$$corner/rld_model_params.svh \
+	    model/params/rld_model_params_$$corner.svh || exit 1; \
+	done
+
+# Records too long for CI, on the model at every corner
+model_records:
+	python3 scripts/model_records.py $(CORNERS:%=model/params/rld_model_params_%.svh)
 
 # Route the sequencer with the stock flow and print its figures
 seq_flow:

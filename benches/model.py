@@ -99,18 +99,20 @@ def write_support_deck(path):
 
     # VDDL side: detector and four shifters, awake in fast mode and powered down
     for tag, levels in (("on", ("vddl_on", "vddl_on", "0", "0")), ("pd", ("0", "0", "0", "0"))):
-        vddl = f"vddl_{tag}"
-        lines += [f"{vddl} {vddl} 0 {{vddl}}",
-                  f"xdetect_{tag} hi {vddl} 0 absent_{tag} rld_vddl_detect"]
+        vddl, vddh = f"vddl_{tag}", f"vddh_ls_{tag}"
+        lines += [f"{vddl} {vddl} 0 {{vddl}}", f"{vddh} {vddh} 0 {{vdd}}",
+                  f"xdetect_{tag} {vddh} {vddl} 0 absent_{tag} rld_vddl_detect"]
         for name, level in zip(("en", "fast", "park", "pre"), levels):
-            lines.append(f"xls_{name}_{tag} hi {vddl} 0 {level} {name}_h_{tag} {name}_hb_{tag} "
-                         f"absent_{tag} rld_ls")
+            lines.append(f"xls_{name}_{tag} {vddh} {vddl} 0 {level} {name}_h_{tag} "
+                         f"{name}_hb_{tag} absent_{tag} rld_ls")
         lines.append("")
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
               "let i_pd = -i(vddh_pd)", "let i_vddl_on = -i(vddl_on)",
-              "let i_vddl_pd = -i(vddl_pd)", "let r_pre = 1m / i(vpre_a)",
-              "wrdata support.txt i_pd i_vddl_on i_vddl_pd r_pre", ".endc", ".end"]
+              "let i_vddl_pd = -i(vddl_pd)", "let i_ls_on = -i(vddh_ls_on)",
+              "let i_ls_pd = -i(vddh_ls_pd)", "let r_pre = 1m / i(vpre_a)",
+              "wrdata support.txt i_pd i_vddl_on i_vddl_pd i_ls_on i_ls_pd r_pre", ".endc",
+              ".end"]
     with open(path, "w") as deck:
         deck.write("\n".join(lines) + "\n")
 
@@ -281,7 +283,8 @@ def main():
 
     # Operating point and open loop
     op = measure.read_table(os.path.join(folder, "support.txt"),
-                            ["i_pd", "i_vddl_on", "i_vddl_pd", "r_pre"], min_rows=1)
+                            ["i_pd", "i_vddl_on", "i_vddl_pd", "i_ls_on", "i_ls_pd", "r_pre"],
+                            min_rows=1)
     op = {name: values[0] for name, values in op.items()}
     ac = {}
     for tag in tags:
@@ -290,12 +293,14 @@ def main():
         op[f"i_{tag}"], op[f"vos_{tag}"] = point["i_vddh"][0], point["vos"][0]
         ac[tag] = measure.read_table(os.path.join(folder, f"ac_{tag}.txt"),
                                      ["frequency", "h_re", "h_im"])
+    # VDDH currents of the amplifier, bank and switch, with the shifters' and detector's
     params = {
-        "I_VDDH_FAST": (op["i_fast_lo"] + op["i_fast_hi"]) / 2,
-        "I_VDDH_LP": (op["i_lp_lo"] + op["i_lp_hi"]) / 2,
+        "I_VDDH_FAST": (op["i_fast_lo"] + op["i_fast_hi"]) / 2 + op["i_ls_on"],
+        "I_VDDH_LP": (op["i_lp_lo"] + op["i_lp_hi"]) / 2 + op["i_ls_on"],
         "VOS_FAST": (op["vos_fast_lo"] + op["vos_fast_hi"]) / 2,
         "VOS_LP": (op["vos_lp_lo"] + op["vos_lp_hi"]) / 2,
-        "I_VDDH_PD": op["i_pd"], "I_VDDL_ON": op["i_vddl_on"], "I_VDDL_PD": op["i_vddl_pd"],
+        "I_VDDH_PD": op["i_pd"] + op["i_ls_pd"],
+        "I_VDDL_ON": op["i_vddl_on"], "I_VDDL_PD": op["i_vddl_pd"],
         "R_PRE_OHM": op["r_pre"], "R_SOURCE_OHM": 1000.0, "C_LINE_F": C_LINE,
     }
     figures = {}

@@ -7,9 +7,11 @@ a power-down state between frames, and a wake-up sequencer on VDDL that is
 clocked at 20 MHz. You enable it with en and choose its speed with mode; it
 raises ready when the line is within 1 mV of its final value.
 
-Every figure below comes from transistors: the amplifier core as its
+Every analog figure below comes from transistors: the amplifier core as its
 extracted layout, the other analog cells as schematics with estimated wire
-loads. The column "tt" is the typical corner; "worst" is the worst of the
+loads. The model's rows compare the real-number model with those transistors,
+and the sequencer's rows come from logic simulation and the stock flow's
+routed layout. The column "tt" is the typical corner; "worst" is the worst of the
 four corners of the sign-off run (tt; ss_cold: 2.97 V, 1.08 V, -40 C;
 ss_hot: 2.97 V, 1.08 V, 85 C; ff_hot: 3.63 V, 1.32 V, 85 C).
 
@@ -45,50 +47,62 @@ Pins
    * - Pin
      - Domain
      - Direction
+     - Range
      - Function
    * - vddh
      - 3.3 V
      - supply
+     - 2.97 to 3.63 V
      - amplifier, bias bank, level shifters and precharge switch
    * - vddl
      - 1.2 V
      - supply
+     - 1.08 to 1.32 V
      - sequencer and the level shifters' input stage
    * - vss
-     -
+     - 
      - ground
+     - 0 V
      - one ground for both domains
    * - vin
      - VDDH
-     - input
+     - analog input
+     - 0.8 to 1.6 V, source of up to 1 kohm
      - reset level
    * - vout
      - VDDH
-     - output
+     - analog output
+     - 0.8 to 1.6 V into 10 pF
      - the reset line
    * - iref
      - VDDH
-     - input
+     - bias input
+     - 10 uA into the pin, from a supply of its own
      - bias current
    * - clk
      - VDDL
      - input
+     - 20 MHz, 0 to VDDL
      - sequencer clock
    * - rst_n
      - VDDL
      - input
+     - 0 to VDDL
      - asynchronous reset of the sequencer, active low
    * - en
      - VDDL
      - input
+     - 0 to VDDL, asynchronous to clk
      - high wakes the driver, low powers it down
    * - mode
      - VDDL
      - input
+     - 0 to VDDL, asynchronous to clk
      - 1 fast, 0 low-power
    * - ready
      - VDDL
      - output
+     - 0 to VDDL, changes on clk's rising edge
      - the line has settled
 
 Performance
@@ -251,6 +265,48 @@ amplifier and runs schematics only.
      - 0 at every corner
      - frame
      - extracted
+   * - Model's fast-mode settling time against the transistors', worse edge
+     - at most 15%
+     - 1.5%
+     - 2.0% (ss_hot)
+     - model
+     - model against extracted
+   * - Model's low-power settling time against the transistors', worse edge
+     - 
+     - 1.4%
+     - 2.2% (ss_cold)
+     - model
+     - model against extracted
+   * - Phase margin of the model's fitted open loop, fast / low-power
+     - at least 55 deg
+     - 62.7 / 67.2 deg
+     - 60.4 / 65.0 deg (ff_hot)
+     - model
+     - model fitted to extracted
+   * - Sequencer bench failures, RTL and netlist with the model
+     - 0
+     - 0
+     - no corners
+     - seq_tb
+     - logic
+   * - Outputs unknown after reset, netlist
+     - 0
+     - 0
+     - no corners
+     - seq_reset
+     - logic
+   * - Routing violations of the sequencer, stock flow
+     - 0
+     - 0
+     - no corners
+     - seq_flow
+     - routed layout
+   * - Setup / hold slack of the sequencer, slow and fast corners, 5% derate
+     - at least 0 ns
+     - 8.71 / 0.138 ns
+     - worst of both corners
+     - seq_flow
+     - routed layout
 
 Operation
 ---------
@@ -267,6 +323,51 @@ Wake-up
    its feedback from the line; SETTLE then waits 6 cycles (fast) or 40
    (low-power) before ready rises.
 
+   The table gives each phase in rising clock edges, counted from the edge
+   that first samples en high (edge 0). ready rises exactly at SETTLE's end,
+   17 edges after en is sampled in fast mode and 63 in low-power mode, so
+   850 to 900 ns (fast) and 3150 to 3200 ns (low-power) after en rises at
+   20 MHz. The line itself is within 1 mV of vin before ready: 612 ns after
+   en at tt in fast mode (wake bench), during PRE.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Phase
+        - Outputs (bias_en park pre ready)
+        - Fast: edges
+        - Low-power: edges
+      * - en synchroniser
+        - 0 0 0 0
+        - 0 to 2
+        - 0 to 2
+      * - PARK
+        - 0 1 0 0
+        - 2 to 3
+        - 2 to 3
+      * - BIAS
+        - 1 1 0 0
+        - 3 to 7
+        - 3 to 19
+      * - PRE
+        - 1 1 1 0
+        - 7 to 11
+        - 19 to 23
+      * - SETTLE
+        - 1 0 0 0
+        - 11 to 17
+        - 23 to 63
+      * - READY
+        - 1 0 0 1
+        - from 17
+        - from 63
+
+   An en pulse shorter than a clock period is either missed or taken as en
+   high for one cycle. In the second case the sequencer enters PARK for one
+   cycle and returns to IDLE: the amplifier is never biased and ready stays
+   low. en dropped in any phase returns the sequencer to IDLE two edges
+   later, and the next rise of en starts the whole sequence again.
+
    The line holds while the amplifier wakes: it moves by at most 20 mV from
    en until the precharge starts, and it is within 5 mV of vin when PRE
    ends (project rows wake_hold and wake_precharge, every corner). The charge
@@ -275,11 +376,15 @@ Wake-up
    source must deliver it within PRE's 200 ns; through 1 kohm it settles in
    about 15 time constants of (1 kohm + Ron) x 10 pF.
 
-Mode changes
-   mode passes a synchroniser of two stages and a third flop, so a change is
-   seen three clock edges after it. A change while awake switches the bank's
+Modes and mode changes
+   Fast mode settles a 0.8 V step within 400 ns and draws 1.2 mW; low-power
+   mode settles it within 2.5 us on about an eighth of the current. mode
+   passes a synchroniser of two stages and a third flop, so a change is seen
+   three clock edges after it. A change while awake switches the bank's
    ratio, drops ready and restarts SETTLE with the new mode's count, so ready
-   rises again only once the line has settled.
+   rises again only once the line has settled. A change while asleep takes
+   effect at the next wake. The sequencer's fast output keeps the last
+   synchronised mode while idle; only rst_n clears it.
 
 Power-down
    en low returns the sequencer to IDLE: the bank steers iref to vss and
@@ -339,9 +444,60 @@ by ``make layout_png`` from the drawn core.
 .. image:: rld_amp_layout.png
    :alt: Layout of the amplifier core: devices left, the four Cc units right
 
-Not yet characterised
+The real-number model
 ---------------------
 
-The real-number model, the sequencer's self-checking bench, its reset test
-and its run through the stock flow are not built yet. These are listed in
-``signoff/pending``.
+``model/rld_driver.sv`` is the driver as a chip's simulation sees it: the
+sequencer's RTL (``rtl/rld_seq.sv``) and the analog part's timed real-number
+model (``model/rld_model.sv``). vin, vout and the supply currents are reals
+in volts and amperes, and vddh_on and vddl_on tell the model which supplies
+are present. The model steps in fixed time (STEP_NS, 0.05 ns by default),
+so it runs in any simulator with real variables and delays; it is tested in
+Icarus 13 and Verilator 5 with ``--timing``.
+
+The model follows the amplifier's equations. The open loop into the 10 pF
+line is A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)), fitted to the transistors' AC
+response at vin = 0.8 V and 1.6 V and interpolated between them. The first
+stage is limited to each edge's slew rate, and the second stage's pole moves
+with the square root of the current that the line leaves it (I2 per edge).
+Offset, finite gain, the precharge switch's RC with the 1 kohm source, the
+quiescent currents of each mode and power-down, and the output switch (the
+line holds while parked or powered down) complete it. Without VDDL the
+shifters hold every control low, so the model powers down.
+
+Each corner has its own parameters in ``model/params`` (one macro,
+``RLD_MODEL_PARAMS``), written by ``make model_params`` from the model bench
+on the extracted core. Read a corner's file before the driver, and add the
+kit's standard-cell models for the sequencer's clock gate and buffers:
+
+.. code-block:: sh
+
+   iverilog -g2012 model/params/rld_model_params_ss_hot.svh model/rld_driver.sv \
+     model/rld_model.sv rtl/rld_seq.sv \
+     $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+     $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v your_bench.sv
+
+Without a parameter file the model takes the typical corner's fit.
+
+The model agrees with the transistors' fast-mode settling time within 2.0%
+at every corner, and within 2.2% in low-power mode (model bench). Note what
+it leaves out:
+
+* The amplifier's poles were fitted with 10 pF on the line. C_LINE_F changes
+  only the precharge time constant and the second stage's load current.
+* VOS is the corner's systematic offset, tens of microvolts. The mismatch
+  spread, -5.6 to +7.0 mV (mean +/- 3 sigma), is not in the model.
+* The line holds exactly while the output switch is open. The transistors'
+  line steps by 16 to 33 mV at power-down and moves by up to 7.3 mV while
+  the amplifier wakes.
+* i_vddl covers the level shifters and detector only. The sequencer's own
+  VDDL current (up to 0.8 uA idle at ff_hot with the clock running) is not
+  in the model; the pd bench gives the whole IP's power-down current.
+* There is no noise, no temperature or supply dependence within a corner,
+  and vin outside 0.8 to 1.6 V uses the nearer end's loop.
+
+Longer records than CI runs were made on the model with ``make
+model_records`` at every corner: a step between every pair of input levels
+from 0.8 to 1.6 V in 0.1 V steps (72 steps in each mode), and 200 frames of
+random levels and modes with level steps and mode changes while ready. The
+results are in the design notes.

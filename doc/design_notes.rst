@@ -176,6 +176,165 @@ Clock buffer fanout
    flops: the synchronisers and the three phase flops take one buffer (8),
    ready and the count the other (7).
 
+Sequencer logic
+---------------
+
+Short en pulses
+   The sequencer's bench (seq_tb) defines what an en pulse shorter than a
+   clock period does. A pulse that a rising clock edge samples is taken as en
+   high for one cycle: the sequencer enters PARK for one cycle and returns to
+   IDLE, so bias_en, pre and ready never rise and the amplifier stays powered
+   down. A pulse between two edges leaves every output idle. The bench expects
+   exactly this, and the datasheet says so.
+
+fast in IDLE
+   fast keeps the last synchronised mode while the sequencer is idle, because
+   the clock gate is closed; only rst_n clears it. It reaches only the bias
+   bank's ratio, which is off in IDLE, so the bench expects it to hold.
+
+Clock buffers in the stock flow
+   The stock flow (``flow/seq_flow.sh``) removes the two clock buffers that
+   the RTL places by hand and builds its own tree from the clock gate's
+   output (5 buffers, none over the fanout limit of 8). The routed sequencer
+   therefore has a clock tree other than the one in the netlist that the
+   benches simulate; both meet timing. The flow's slacks are the worst of its
+   slow and fast library corners with a 5% derate: setup 8.71 ns (the bias_en
+   output at the slow corner) and hold 0.138 ns (ready's D pin at the fast
+   corner), with no routing violation (the detailed router went from 69 to
+   12 to 0).
+
+Real-number model
+-----------------
+
+Settling decided by one lobe of the ringing
+   The model's settling time must agree with the transistors' within 15% at
+   every corner. At tt the rising edge overshoots by 28 mV, and its last
+   excursion beyond 1 mV is the following undershoot of about 1.1 mV, so a
+   10% error in that lobe moves the settling time by a whole lobe, about 20%.
+   Three attempts were recorded, each on the extracted core at all four
+   corners (``signoff sim`` of the model bench):
+
+   1. The open loop fitted at vin = 1.2 V, each edge's slew rate from the
+      transistors' 25 to 75% slope, and a recovery knee per edge (the error at
+      which the first stage leaves slew) bisected to match each edge's
+      overshoot. Worst-edge errors were 5.1% at tt, 17.3% at ss_cold, 18.0% at
+      ss_hot and 20.6% at ff_hot. The falling edge's overshoot could not be
+      reached (the knee ended at the soft end of its range), and at ss_hot the
+      rising edge matched its overshoot to 0.01 mV yet settled 27 ns early.
+   2. The knee replaced by the second stage's own large-signal behaviour: its
+      pole moves with gm5, which follows the square root of the current left
+      to M5 while the line takes C dv/dt from the second stage's current I2.
+      With one I2 of 250 uA for both edges (M6's current) the overshoots
+      matched at every corner, but ss_hot and ss_cold still settled 14% early
+      on the rising edge (scratch scans of I2 against the transistors'
+      steps).
+   3. The open loop fitted at both ends of the input range (0.8 and 1.6 V)
+      and interpolated on vin, so each edge rings with the loop of its final
+      level: the margin at 1.6 V is about 0.8 deg below that at 1.2 V, which
+      is what the lobe needed. I2 is bisected per edge on that edge's
+      overshoot. Worst-edge errors are now 1.5% (tt), 1.4% (ss_cold), 2.0%
+      (ss_hot) and 1.7% (ff_hot) in fast mode, and 0.7 to 2.2% in low-power
+      mode. The fitted I2 is 243 to 309 uA in fast mode and 22 to 34 uA in
+      low-power mode, near M6's currents of about 250 and 31 uA. Each rising
+      edge reads 10 to 27% more than its falling edge in fast mode and about
+      45% more in low-power mode, so a single I2 for both edges would not
+      serve.
+
+   The slew rates and I2 are read from the same transistor step that the
+   model is then compared with. The settling time itself is not fitted: the
+   fit matches each edge's 25 to 75% slope and its peak overshoot, and the
+   settling time follows from the model's equations.
+
+One operating point for every instance
+   The first model bench held the four open-loop instances, the powered-down
+   instance, the precharge switch and the VDDL side in one deck. With the
+   nulling slip planted, its operating point failed after 8 minutes of gmin
+   and source stepping, and the bench could not run, which is no catch. Each
+   open-loop instance now has a deck of its own, and the powered-down
+   instance, switch and VDDL side share a fourth; with the slip every deck
+   converges.
+
+Power-down current of the model
+   The first fit took the power-down current from the amplifier, bank and
+   switch alone, 3.7 pA at tt, against the pd bench's 0.26 uA. The VDDL
+   detector's stack and the shifters draw from VDDH too; their current is now
+   added (41 nA at tt, 51 nA at ff_hot). The model's VDDL current covers the
+   shifters and detector only: the sequencer's own current (0.5 to 0.8 uA in
+   IDLE at ff_hot, clock running) is not in the model, and the pd bench is
+   the figure for the whole IP.
+
+The model against the nulling slip
+   The slip (M9's gate on the replica's diode node) moves no operating point,
+   but the open loop fitted to the transistors' response follows it. Fitted
+   margins of the model bench, fast and low-power, worse end of the input
+   range:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - pm_fast_deg
+        - pm_lp_deg
+        - Transistors, fast / low-power
+      * - clean, tt / ss_cold / ss_hot / ff_hot
+        - 62.7 / 63.3 / 64.0 / 60.4
+        - 67.2 / 68.3 / 69.3 / 65.0
+        - 62.4 / 63.1 / 63.9 / 60.1 and 67.0 / 68.1 / 69.2 / 64.9
+      * - nulling slip, tt
+        - -5.4
+        - -0.8
+        - -5.7 / -0.8
+
+   With the slip the fitted loop has its GBW near 400 MHz and its second pole
+   near 4 MHz: Cc no longer reaches node A, and the two-pole fit describes an
+   uncompensated amplifier. The step figures then print as failed, because
+   the transistors' step does not settle.
+
+Records on the model
+   ``make model_records`` runs two records too long for CI on the model, with
+   each corner's parameters from ``make model_params``. The first steps vin
+   between every ordered pair of the levels 0.8, 0.9, ... 1.6 V (72 steps in
+   each mode) and measures each step's settling to 1 mV as the settling
+   benches do. The second runs 200 frames of the sequencer's RTL with the
+   model (``model/rld_model_frames.sv``): random level and mode for each
+   frame (fixed seed), a wake at a random phase of the clock, a level step
+   while ready in half the frames, a mode change while ready in a third, and
+   power-down between frames. It checks the fast wake against 1.5 us, the
+   line against vin at every rise of ready and after every level step, ready
+   falling after a mode change, and the supply current after en falls. The
+   run on the parameters of this commit gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Worst step, fast (limit 400 ns)
+        - Worst step, low-power (limit 2500 ns)
+        - Frames: worst wake fast / low-power, worst line error at ready, failures
+      * - tt
+        - 130.7 ns (0.8 to 1.6 V)
+        - 697.1 ns (0.8 to 1.6 V)
+        - 901 / 3201 ns, 0.18 mV, 0
+      * - ss_cold
+        - 128.8 ns (0.8 to 1.6 V)
+        - 722.1 ns (0.8 to 1.6 V)
+        - 901 / 3201 ns, 0.16 mV, 0
+      * - ss_hot
+        - 148.3 ns (0.8 to 1.6 V)
+        - 809.1 ns (0.8 to 1.6 V)
+        - 901 / 3201 ns, 0.18 mV, 0
+      * - ff_hot
+        - 132.3 ns (0.8 to 1.6 V)
+        - 669.1 ns (0.8 to 1.6 V)
+        - 901 / 3201 ns, 0.20 mV, 0
+
+   No step missed its limit and no frame failed. The largest step is the
+   slowest at every corner, and the wake times are the sequencer's counts
+   (17 and 63 edges after en is sampled) read with a 1 ns poll. The first
+   run of the range record measured each of its 72 edges over the whole
+   record and took minutes of Python per mode; each edge now gets its own
+   window, and a corner takes about 7 minutes (the 200 frames most of it).
+
 Crossings of the ranges
 -----------------------
 
@@ -363,6 +522,12 @@ Time of each bench
       * - psrr
         - 1 / 1 / 3 / 1
         - 2 / 2 / 3 / 3
+      * - model (all four corners in parallel)
+        - 
+        - 433 s in all, about 108 a corner
+      * - seq_tb, seq_reset, seq_flow (no corners)
+        - 
+        - 21 / 0.6 / 60
 
    The whole of CI, ``bash .ci/run`` on a fresh clone with an empty HOME,
    took 14 minutes on 8 cores (62 minutes of CPU), and ``make`` 6 minutes;

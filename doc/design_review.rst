@@ -5,9 +5,8 @@ The plan was reviewed before any design work, again after the first cut was
 planned, and once more after the first cut was built. Each finding below gives
 the case that fails, its severity, the fix taken (or the reason for none), and
 the test or run that covers it. Rows R1 to R8 come from the first round, rows
-C1 to C4 from the second, rows D1 to D5 and D8 from the third (D6, D7, D9 and
-D10 concern the model and the sequencer's bench, which are not built yet). The
-bench and row names are those of ``signoff/rld.toml``.
+C1 to C4 from the second, rows D1 to D10 from the third. The bench and row
+names are those of ``signoff/rld.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -166,10 +165,54 @@ bench and row names are those of ``signoff/rld.toml``.
      - Cc is four equal 22.35 um units, in the schematic and the layout.
      - lvs of signoff/rld_amp.toml; pm_fast on the extracted core; the
        extracted Cc in the design notes.
+   * - D6
+     - The logic fault that raises ready in SETTLE's first cycle escapes a
+       bench that checks only that ready rises once vout is within 1 mV of
+       vin: PRE has already left the model's line on vin to microvolts.
+     - serious
+     - seq_tb checks the sequence in clock edges, with the counts of the
+       datasheet's wake-up sequence typed into the bench (synchroniser depths,
+       PARK, BIAS, PRE and SETTLE in both modes, the SETTLE restart after a
+       mode change), beside the 1 mV check on the model's line.
+     - Row seq_bench; fault_ready_early (1074 failures on RTL and netlist
+       together, 0 on the clean sequencer).
+   * - D7
+     - The nulling-gate slip changes no operating point, so a model whose
+       poles come from gm and currents does not move, and with Rz near
+       infinity its zero formula even adds phase lead.
+     - serious
+     - The model's gain, GBW, second pole and zero are fitted to the
+       transistors' open-loop AC response at both ends of the input range,
+       and its slew and recovery to a transistor step. A second fault entry
+       plants the slip and aims it at the fitted margin.
+     - Rows model_pm_fast and model_pm_lp; fault_nulling_model (fitted
+       margin 60.4 to 64.0 deg clean, -5.4 deg with the slip, tt).
    * - D8
      - The lock gained the drawn core's limits file: until the project holds
        an equal copy, every configuration's lock check fails.
      - serious
      - The copy was the first change made for the drawn core.
      - Lock check of both configurations.
+   * - D9
+     - Command benches that exit non-zero on a failing figure read as "can't
+       run", and a crash is no catch; two fault entries with one patch and no
+       names stop the faults check.
+     - minor
+     - The model, seq_tb, seq_reset and seq_flow commands print a failing
+       figure (a number, or "failed" where none can be measured) and exit 0;
+       they exit non-zero only when a tool or a simulation fails. Every fault
+       entry is named.
+     - Faults check of both configurations; the model bench under the
+       nulling slip prints its margin and exits 0.
+   * - D10
+     - The model's 15% agreement is fragile: at tt the rising edge settles on
+       the last lobe of its ringing, so an error in that lobe moves the
+       settling time by about 20%.
+     - minor
+     - Each edge has its own slew rate and its own recovery, the second
+       stage's current that sets how far its pole moves while the line
+       takes C dv/dt, fitted to that edge's overshoot; the open loop is
+       fitted at the edge's final level. Three recorded attempts are in the
+       design notes.
+     - Row model_settle at every corner (1.4 to 2.0% worst of the edges).
 

@@ -3,53 +3,54 @@
 `timescale 1ns / 1ps
 
 module rld_model #(
+    // Defaults are the typical corner's fit (make model_params); model/params holds every corner
     // Open loop into the 10 pF line, A(s) = A0 (1 + s/wz) / ((1 + s/w1) (1 + s/w2)), with
     // w1 = 2 pi GBW / A0, fitted at both ends of the input range (LO 0.8 V, HI 1.6 V) and
     // interpolated on vin between them. A negative zero lies in the right half-plane.
     parameter real A0_FAST_LO     = 8716.0,
-    parameter real A0_FAST_HI     = 11196.0,
-    parameter real GBW_FAST_LO_HZ = 12.83e6,
-    parameter real GBW_FAST_HI_HZ = 12.85e6,
-    parameter real P2_FAST_LO_HZ  = 25.7e6,
-    parameter real P2_FAST_HI_HZ  = 24.5e6,
-    parameter real Z_FAST_LO_HZ   = -409e6,
-    parameter real Z_FAST_HI_HZ   = -334e6,
+    parameter real A0_FAST_HI     = 1.12e4,
+    parameter real GBW_FAST_LO_HZ = 1.282e7,
+    parameter real GBW_FAST_HI_HZ = 1.284e7,
+    parameter real P2_FAST_LO_HZ  = 2.59e7,
+    parameter real P2_FAST_HI_HZ  = 2.461e7,
+    parameter real Z_FAST_LO_HZ   = -3.423e8,
+    parameter real Z_FAST_HI_HZ   = -2.937e8,
 
     // Each edge's slew rate (V/s) and the second stage's current that its recovery shows
-    parameter real SR_RISE_FAST   = 12.1e6,
-    parameter real SR_FALL_FAST   = 13.4e6,
-    parameter real I2_RISE_FAST   = 250e-6,
-    parameter real I2_FALL_FAST   = 250e-6,
+    parameter real SR_RISE_FAST   = 1.247e7,
+    parameter real SR_FALL_FAST   = 1.338e7,
+    parameter real I2_RISE_FAST   = 0.0002929,
+    parameter real I2_FALL_FAST   = 0.0002607,
 
     // The same, low-power mode
-    parameter real A0_LP_LO       = 13419.0,
-    parameter real A0_LP_HI       = 15369.0,
-    parameter real GBW_LP_LO_HZ   = 2.82e6,
+    parameter real A0_LP_LO       = 1.342e4,
+    parameter real A0_LP_HI       = 1.537e4,
+    parameter real GBW_LP_LO_HZ   = 2.824e6,
     parameter real GBW_LP_HI_HZ   = 2.81e6,
-    parameter real P2_LP_LO_HZ    = 6.96e6,
-    parameter real P2_LP_HI_HZ    = 6.68e6,
-    parameter real Z_LP_LO_HZ     = -127e6,
-    parameter real Z_LP_HI_HZ     = -102e6,
-    parameter real SR_RISE_LP     = 1.6e6,
-    parameter real SR_FALL_LP     = 1.7e6,
-    parameter real I2_RISE_LP     = 40e-6,
-    parameter real I2_FALL_LP     = 40e-6,
+    parameter real P2_LP_LO_HZ    = 6.98e6,
+    parameter real P2_LP_HI_HZ    = 6.699e6,
+    parameter real Z_LP_LO_HZ     = -1.21e8,
+    parameter real Z_LP_HI_HZ     = -9.777e7,
+    parameter real SR_RISE_LP     = 1.582e6,
+    parameter real SR_FALL_LP     = 1.694e6,
+    parameter real I2_RISE_LP     = 3.319e-5,
+    parameter real I2_FALL_LP     = 2.264e-5,
 
     // Offset, vout - vin in unity gain
-    parameter real VOS_FAST       = 0.0,
-    parameter real VOS_LP         = 0.0,
+    parameter real VOS_FAST       = -3.632e-5,
+    parameter real VOS_LP         = -3.493e-5,
 
     // Precharge: the switch, the source driving vin and the line
     parameter real R_PRE_OHM      = 114.0,
     parameter real R_SOURCE_OHM   = 1000.0,
-    parameter real C_LINE_F       = 10e-12,
+    parameter real C_LINE_F       = 1e-11,
 
     // Quiescent supply currents
-    parameter real I_VDDH_FAST    = 366e-6,
-    parameter real I_VDDH_LP      = 46e-6,
-    parameter real I_VDDH_PD      = 2e-9,
-    parameter real I_VDDL_ON      = 0.2e-9,
-    parameter real I_VDDL_PD      = 0.1e-9,
+    parameter real I_VDDH_FAST    = 0.0003656,
+    parameter real I_VDDH_LP      = 4.644e-5,
+    parameter real I_VDDH_PD      = 4.146e-8,
+    parameter real I_VDDL_ON      = 1.699e-10,
+    parameter real I_VDDL_PD      = 1.064e-10,
 
     // Internal time step
     parameter real STEP_NS        = 0.05
