@@ -108,6 +108,11 @@ let mag_lp = db(h_lp)
 let phase_fast = 180 / pi * cph(h_fast)
 let phase_lp = 180 / pi * cph(h_lp)
 
+* write the plotted curves
+set wr_singlescale
+set wr_vecnames
+wrdata loop_wave.txt mag_fast phase_fast mag_lp phase_lp
+
 * gain at 1 Hz
 let gain_fast_db = mag_fast[0]
 let gain_lp_db = mag_lp[0]

@@ -20,6 +20,11 @@ vsrc src 0 pwl(0 0.8 1.2u 0.8 1.21u 1.6 1.9u 1.6 1.91u 0.8)
 save v(src) v(vout) v(ready)
 tran 0.5n 2.6u
 
+* Write the plotted waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata settle_fast_wave.txt v(src) v(vout)
+
 * Check the run reached its end with the driver ready before the first step
 let t_end = time[length(time) - 1]
 let t_ready = -1

@@ -20,6 +20,11 @@ vsrc src 0 pwl(0 0.8 3.5u 0.8 3.51u 1.6 6.5u 1.6 6.51u 0.8)
 save v(src) v(vout) v(ready)
 tran 0.5n 9.5u
 
+* Write the plotted waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata settle_lp_wave.txt v(src) v(vout)
+
 * Check the run reached its end with the driver ready before the first step
 let t_end = time[length(time) - 1]
 let t_ready = -1

@@ -22,8 +22,13 @@ s_discharge vout 0 discharge 0 discharge_switch
 vdischarge discharge 0 pwl(0 1.2 150n 1.2 151n 0)
 
 .control
-save v(en) v(src) v(vin) v(vout) v(ready) v(xdut.pre)
+save v(en) v(src) v(vin) v(vout) v(ready) v(xdut.pre) v(xdut.bias_en) v(xdut.park)
 tran 0.5n 2.2u
+
+* Write the plotted waveforms
+set wr_singlescale
+set wr_vecnames
+wrdata wake_wave.txt v(en) v(xdut.bias_en) v(xdut.park) v(xdut.pre) v(ready) v(vin) v(vout)
 
 * Check the run reached its end
 let t_end = time[length(time) - 1]

@@ -444,6 +444,44 @@ by ``make layout_png`` from the drawn core.
 .. image:: rld_amp_layout.png
    :alt: Layout of the amplifier core: devices left, the four Cc units right
 
+Curves
+------
+
+The plots below are written by ``make plots`` (``doc/plots.py``), which runs
+the benches named under each with ``signoff sim`` on the extracted core and
+checks the plotted data against each bench's own printed figures.
+
+.. image:: plot_step_fast.png
+   :alt: Fast-mode step, both edges, tt and ss_hot, with the 1 mV band
+
+Fast-mode step (settle_fast at tt and ss_hot). The lower panels show the error
+against the final value: the rising edge settles on the undershoot that
+follows its overshoot.
+
+.. image:: plot_step_lp.png
+   :alt: Low-power step, both edges, tt and ss_hot
+
+Low-power step (settle_lp at tt and ss_hot).
+
+.. image:: plot_loop_gain.png
+   :alt: Open-loop gain and phase in both modes at tt
+
+Open-loop gain and phase into 10 pF (loop at tt), unity-gain frequency and
+phase margin marked.
+
+.. image:: plot_wake.png
+   :alt: Wake-up at tt: en, the sequencer's phases, vin and vout
+
+Wake-up in fast mode from a line at 0 V with vin at 1.6 V (wake at tt). vin
+dips while PRE charges the line through the 1 kohm source, and the line is
+within 1 mV of its final value 612 ns after en, before ready.
+
+.. image:: plot_offset.png
+   :alt: Histogram of the input offset of 40 mismatch samples
+
+Input offset of the 40 fixed-seed mismatch samples (offset at tt): mean
+0.72 mV, sigma 2.11 mV.
+
 The real-number model
 ---------------------
 

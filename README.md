@@ -64,8 +64,14 @@ rows on the pending list open, and `SIGNOFF PASS` for signoff/rld_amp.toml.
 | gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.7 dB, ff_hot | extracted | met |
 | gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.3 dB | 83.1 dB, ff_hot | extracted | met |
 | psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 105.6 dB | 100.3 dB, ss_hot | extracted | met |
-| model_settle: model against transistors | model | at most 15 % | | | | not built, pending |
-| seq_bench, seq_reset, seq_route, seq_setup, seq_hold | seq_tb, seq_reset, seq_flow | | | | | not built, pending |
+| model_settle: model's fast settling time against the transistors', worse edge | model | at most 15 % | 1.5 % | 2.0 %, ss_hot | model against extracted | met |
+| seq_bench: sequencer bench failures, RTL and netlist with the model | seq_tb | 0 | 0 | no corners | logic | met |
+| seq_reset: outputs unknown after reset, netlist | seq_reset | 0 | 0 | no corners | logic | met |
+| seq_route: routing violations, stock flow | seq_flow | 0 | 0 | no corners | routed layout | met |
+| seq_setup: worst setup slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 8.71 ns | no corners | routed layout | met |
+| seq_hold: worst hold slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 0.138 ns | no corners | routed layout | met |
+| model_pm_fast (own row): fitted model's phase margin, fast | model | at least 55 deg | 62.7 deg | 60.4 deg, ff_hot | model fitted to extracted | met |
+| model_pm_lp (own row): fitted model's phase margin, low-power | model | at least 55 deg | 67.2 deg | 65.0 deg, ff_hot | model fitted to extracted | met |
 | rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.009 | 1.048, ss_cold | extracted | met |
 | rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 0.996 | 0.932, ff_hot | extracted | met |
 | rz_gm5_fast_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.961 to 1.028 | tt only | extracted | met |
@@ -106,13 +112,16 @@ The project needs:
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
   pending list, `signoff/pending`.
 - ngspice 45 (with its d_cosim code model for Icarus), xschem, Magic, Yosys (with read_slang),
-  Icarus Verilog, and Python 3 with KLayout's Python module.
+  Icarus Verilog, Verilator 5, Python 3 with KLayout's Python module, and OpenROAD with the
+  stock OpenROAD flow scripts in `$FLOW_HOME` (default `/opt/orfs/flow`).
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`).
 
 ## Using the driver
 
 The datasheet (`doc/datasheet.rst`) gives the pins, the operating conditions, every figure with
-the run that made it, the wake-up sequence, mode changes, power-down and the power-up order.
+the run that made it, the wake-up sequence, mode changes, power-down, the power-up order, and how
+to use the real-number model (`model/rld_driver.sv` with a corner's file from `model/params/`)
+in a chip's simulation.
 
 ## Files
 
@@ -122,9 +131,11 @@ the run that made it, the wake-up sequence, mode changes, power-down and the pow
 | `layout/rld_amp.tcl` | the amplifier core, drawn with the kit's Magic device generators |
 | `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules |
 | `rtl/rld_seq.sv` | the sequencer, synthesised by `flow/synth_seq.sh` onto the kit's standard cells |
-| `flow/` | synthesis, the sequencer's transistor netlist writer, and the co-simulation top level's writer and wrapper |
+| `model/` | the real-number model (`rld_model.sv`), the driver for chip simulations (`rld_driver.sv`), its benches, and each corner's fitted parameters (`params/`, written by `make model_params`) |
+| `flow/` | synthesis, the sequencer's transistor netlist writer, the co-simulation top level's writer and wrapper, and the stock-flow script with its configuration (`seq_flow.sh`, `seq_flow/`) |
 | `spice/rld_top.spice` | the IP's top level, with its estimated wire loads |
 | `benches/` | ngspice decks, one per bench of the two configurations |
 | `signoff/` | the two sign-off configurations, the specification's limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
-| `tests/` | tests of the benches' own measurements, the rule check and the co-simulation top, with their stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `tests/` | tests of the benches' own measurements, the model, the rule check and the co-simulation top; the sequencer's bench (`seq_tb/`) and reset test (`seq_reset/`); stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
+| `scripts/` | the typical run, the crossings, the records on the model (`make model_records`) and the test command |
 | `doc/` | datasheet, design review table, design notes, layout picture |
