@@ -83,21 +83,31 @@ def write_open_loop_deck(path, mode, level):
         deck.write("\n".join(lines) + "\n")
 
 
-def write_support_deck(path):
-    """Power-down current, the precharge switch's resistance and the VDDL currents."""
-    lines = deck_head("Power-down current, precharge switch and VDDL side of the driver")
-    lines += ["vrefsup refsup 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", ""]
+def write_support_decks(folder):
+    """Power-down current, the precharge switch's resistance and the VDDL side's currents,
+    each in a deck of its own: the detector's stack of long, nearly-off devices makes a hard
+    operating point, which must not hold up the others. Returns (deck, output) pairs."""
+    head = ["vrefsup refsup 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", ""]
+    tail = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op"]
+    decks = {}
 
     # Powered down, the line held at mid-range
+    lines = deck_head("Power-down current of the driver") + head
     lines += ["vddh_pd vddh_pd 0 {vdd}", "vin inp 0 1.2"]
     lines += driver("pd", True, "vddh_pd", "inp", "out_pd", "out_pd", pd="hi")
-    lines += ["vline_pd out_pd 0 1.2", ""]
+    lines += ["vline_pd out_pd 0 1.2", ""] + tail
+    lines += ["let i_pd = -i(vddh_pd)", "wrdata support_pd.txt i_pd"]
+    decks["support_pd"] = lines
 
     # Precharge switch closed, 1 mV across it
+    lines = deck_head("Precharge switch of the driver") + head
     lines += ["vpre_a pre_a 0 1.2", "vpre_b pre_b 0 1.201",
-              "xpre_on hi 0 pre_a pre_b hi lo rld_pre", ""]
+              "xpre_on hi 0 pre_a pre_b hi lo rld_pre", ""] + tail
+    lines += ["let r_pre = 1m / i(vpre_a)", "wrdata support_pre.txt r_pre"]
+    decks["support_pre"] = lines
 
     # VDDL side: detector and four shifters, awake in fast mode and powered down
+    lines = deck_head("VDDL side of the driver") + head
     for tag, levels in (("on", ("vddl_on", "vddl_on", "0", "0")), ("pd", ("0", "0", "0", "0"))):
         vddl, vddh = f"vddl_{tag}", f"vddh_ls_{tag}"
         lines += [f"{vddl} {vddl} 0 {{vddl}}", f"{vddh} {vddh} 0 {{vdd}}",
@@ -106,15 +116,21 @@ def write_support_deck(path):
             lines.append(f"xls_{name}_{tag} {vddh} {vddl} 0 {level} {name}_h_{tag} "
                          f"{name}_hb_{tag} absent_{tag} rld_ls")
         lines.append("")
+    # 1 Tohm at every node helps the detector's stack to an operating point; over these
+    # few dozen nodes it adds about 0.5 nA to currents of 24 nA and more
+    lines += [".option rshunt=1e12", ""] + tail
+    lines += ["let i_vddl_on = -i(vddl_on)", "let i_vddl_pd = -i(vddl_pd)",
+              "let i_ls_on = -i(vddh_ls_on)", "let i_ls_pd = -i(vddh_ls_pd)",
+              "wrdata support_vddl.txt i_vddl_on i_vddl_pd i_ls_on i_ls_pd"]
+    decks["support_vddl"] = lines
 
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "op",
-              "let i_pd = -i(vddh_pd)", "let i_vddl_on = -i(vddl_on)",
-              "let i_vddl_pd = -i(vddl_pd)", "let i_ls_on = -i(vddh_ls_on)",
-              "let i_ls_pd = -i(vddh_ls_pd)", "let r_pre = 1m / i(vpre_a)",
-              "wrdata support.txt i_pd i_vddl_on i_vddl_pd i_ls_on i_ls_pd r_pre", ".endc",
-              ".end"]
-    with open(path, "w") as deck:
-        deck.write("\n".join(lines) + "\n")
+    pairs = []
+    for name, lines in decks.items():
+        path = os.path.join(folder, f"{name}.spice")
+        with open(path, "w") as deck:
+            deck.write("\n".join(lines + [".endc", ".end"]) + "\n")
+        pairs.append((path, f"{name}.txt"))
+    return pairs
 
 
 def write_step_deck(path, mode):
@@ -274,18 +290,19 @@ def main():
         write_open_loop_deck(deck, mode, level)
         ngspice(deck, [f"op_{tag}.txt", f"ac_{tag}.txt"])
     progress("power-down, precharge switch and VDDL currents")
-    write_support_deck(os.path.join(folder, "support.spice"))
-    ngspice(os.path.join(folder, "support.spice"), ["support.txt"])
+    for deck, output in write_support_decks(folder):
+        ngspice(deck, [output])
     progress("transistor steps, fast and low-power")
     for mode in ("fast", "lp"):
         write_step_deck(os.path.join(folder, f"step_{mode}.spice"), mode)
         ngspice(os.path.join(folder, f"step_{mode}.spice"), [f"step_{mode}.txt"])
 
     # Operating point and open loop
-    op = measure.read_table(os.path.join(folder, "support.txt"),
-                            ["i_pd", "i_vddl_on", "i_vddl_pd", "i_ls_on", "i_ls_pd", "r_pre"],
-                            min_rows=1)
-    op = {name: values[0] for name, values in op.items()}
+    op = {}
+    for output, names in (("support_pd.txt", ["i_pd"]), ("support_pre.txt", ["r_pre"]),
+                          ("support_vddl.txt", ["i_vddl_on", "i_vddl_pd", "i_ls_on", "i_ls_pd"])):
+        table = measure.read_table(os.path.join(folder, output), names, min_rows=1)
+        op.update({name: values[0] for name, values in table.items()})
     ac = {}
     for tag in tags:
         point = measure.read_table(os.path.join(folder, f"op_{tag}.txt"), ["i_vddh", "vos"],

@@ -250,15 +250,21 @@ One operating point for every instance
    instance, the precharge switch and the VDDL side in one deck. With the
    nulling slip planted, its operating point failed after 8 minutes of gmin
    and source stepping, and the bench could not run, which is no catch. Each
-   open-loop instance now has a deck of its own, and the powered-down
-   instance, switch and VDDL side share a fourth; with the slip every deck
-   converges.
+   open-loop instance was given a deck of its own, with the powered-down
+   instance, switch and VDDL side sharing a fifth. The first CI run of the
+   sign-off then failed the faults check the same way at ss_cold: the shared
+   deck's operating point failed on the VDDL detector's stack of long,
+   nearly-off PMOS devices once the slip changed the amplifier beside it.
+   The powered-down instance, the switch and the VDDL side now have a deck
+   each, and the VDDL deck holds every node to ground through 1 Tohm (about
+   0.5 nA more on currents of 24 nA and more). Every deck converges at every
+   corner with and without the slip.
 
 Power-down current of the model
    The first fit took the power-down current from the amplifier, bank and
    switch alone, 3.7 pA at tt, against the pd bench's 0.26 uA. The VDDL
    detector's stack and the shifters draw from VDDH too; their current is now
-   added (41 nA at tt, 51 nA at ff_hot). The model's VDDL current covers the
+   added (42 nA at tt, 52 nA at ff_hot). The model's VDDL current covers the
    shifters and detector only: the sequencer's own current (0.5 to 0.8 uA in
    IDLE at ff_hot, clock running) is not in the model, and the pd bench is
    the figure for the whole IP.

@@ -19,8 +19,8 @@ module rld_model #(
     // Each edge's slew rate (V/s) and the second stage's current that its recovery shows
     parameter real SR_RISE_FAST   = 1.247e7,
     parameter real SR_FALL_FAST   = 1.338e7,
-    parameter real I2_RISE_FAST   = 0.0002929,
-    parameter real I2_FALL_FAST   = 0.0002607,
+    parameter real I2_RISE_FAST   = 2.929e-4,
+    parameter real I2_FALL_FAST   = 2.607e-4,
 
     // The same, low-power mode
     parameter real A0_LP_LO       = 1.342e4,
@@ -46,11 +46,11 @@ module rld_model #(
     parameter real C_LINE_F       = 1e-11,
 
     // Quiescent supply currents
-    parameter real I_VDDH_FAST    = 0.0003656,
+    parameter real I_VDDH_FAST    = 3.656e-4,
     parameter real I_VDDH_LP      = 4.644e-5,
-    parameter real I_VDDH_PD      = 4.146e-8,
-    parameter real I_VDDL_ON      = 1.699e-10,
-    parameter real I_VDDL_PD      = 1.064e-10,
+    parameter real I_VDDH_PD      = 4.192e-8,
+    parameter real I_VDDL_ON      = 1.939e-10,
+    parameter real I_VDDL_PD      = 1.28e-10,
 
     // Internal time step
     parameter real STEP_NS        = 0.05
