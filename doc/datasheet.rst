@@ -109,9 +109,10 @@ Performance
 -----------
 
 The figures come from the sign-off run that CI made on a fresh clone of
-commit 1300806 (``signoff run signoff/rld.toml`` and ``signoff run
+commit e7bdf9a (``signoff run signoff/rld.toml`` and ``signoff run
 signoff/rld_amp.toml``), except the tt power-down figures, which come from
-``make`` on the same commit (all benches at tt). Limits are the
+``make`` (all benches at tt) on commit 1300806, whose circuits and measures
+are those of e7bdf9a. Limits are the
 specification's, except the rows it does not name (Rz times gm5, the line's
 hold and precharge error, the level shifter, the current with VDDL absent),
 which are the project's own. "Extracted" marks a bench that simulates the
@@ -279,7 +280,7 @@ amplifier and runs schematics only.
      - model against extracted
    * - Phase margin of the model's fitted open loop, fast / low-power
      - at least 55 deg
-     - 62.7 / 67.2 deg
+     - 62.5 / 67.1 deg
      - 60.4 / 65.0 deg (ff_hot)
      - model
      - model fitted to extracted
@@ -434,6 +435,17 @@ switch as schematics, and the sequencer as follows.
    * - loop, psrr, offset, ls, core
      - not in the bench
      - loop, psrr, ls and core at every corner; offset at tt
+   * - model
+     - not in the bench (the model's own fit and step)
+     - every corner
+   * - seq_tb, seq_reset
+     - the RTL and the synthesised netlist (seq_tb, with the model at its
+       typical parameters), or the netlist alone (seq_reset), in Icarus
+     - no corner
+   * - seq_flow
+     - the stock OpenROAD flow from the RTL, timed with its slow and fast
+       libraries
+     - no corner
 
 The frame's off_current checkpoint therefore counts the analog cells alone;
 the pd bench gives the whole IP's power-down current, logic included.

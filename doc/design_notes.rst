@@ -283,13 +283,13 @@ The model against the nulling slip
         - pm_lp_deg
         - Transistors, fast / low-power
       * - clean, tt / ss_cold / ss_hot / ff_hot
-        - 62.7 / 63.3 / 64.0 / 60.4
-        - 67.2 / 68.3 / 69.3 / 65.0
-        - 62.4 / 63.1 / 63.9 / 60.1 and 67.0 / 68.1 / 69.2 / 64.9
-      * - nulling slip, tt
-        - -5.4
-        - -0.8
-        - -5.7 / -0.8
+        - 62.5 / 63.1 / 64.0 / 60.4
+        - 67.1 / 68.2 / 69.3 / 65.0
+        - 62.2 / 62.9 / 63.9 / 60.1 and 67.0 / 68.1 / 69.2 / 64.9
+      * - nulling slip, tt / ss_cold / ss_hot / ff_hot
+        - -5.4 / -7.0 / -7.0 / -4.7
+        - -0.8 at tt
+        - -5.7 / -0.8 at tt
 
    With the slip the fitted loop has its GBW near 400 MHz and its second pole
    near 4 MHz: Cc no longer reaches node A, and the two-pole fit describes an
@@ -538,6 +538,10 @@ Time of each bench
    The whole of CI, ``bash .ci/run`` on a fresh clone with an empty HOME,
    took 14 minutes on 8 cores (62 minutes of CPU), and ``make`` 6 minutes;
    the sign-off of the previous design alone had taken 67 to 70 minutes.
+   With the model bench, the sequencer's bench, reset test and stock flow,
+   and two more planted faults, CI on a fresh clone of commit e7bdf9a took
+   17 minutes (79 minutes of CPU): the sign-off's spec check 658 s and its
+   faults 248 s for signoff/rld.toml.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

@@ -186,7 +186,7 @@ names are those of ``signoff/rld.toml``.
        and its slew and recovery to a transistor step. A second fault entry
        plants the slip and aims it at the fitted margin.
      - Rows model_pm_fast and model_pm_lp; fault_nulling_model (fitted
-       margin 60.4 to 64.0 deg clean, -5.4 deg with the slip, tt).
+       margin 60.4 to 64.0 deg clean, -7.0 to -4.7 deg with the slip).
    * - D8
      - The lock gained the drawn core's limits file: until the project holds
        an equal copy, every configuration's lock check fails.

@@ -34,7 +34,7 @@ resistance follows 1/gm5 in both modes and at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
-clone of commit 1300806, which ran `signoff run signoff/rld.toml` and `signoff run
+clone of commit e7bdf9a, which ran `signoff run signoff/rld.toml` and `signoff run
 signoff/rld_amp.toml`. The amplifier core (rld_amp) is drawn, and every bench that holds it
 simulates its extracted layout; the bias bank, level shifters, VDDL detector and precharge switch
 are schematics with estimated wire loads. "Extracted" below marks a figure from a bench with the
@@ -43,8 +43,10 @@ benches run the sequencer as its gate-level netlist in ngspice's co-simulation; 
 powerup run it as the kit's transistor netlists. "tt" is the typical corner (VDDH 3.3 V, VDDL
 1.2 V, 27 C); the worst figure is taken over tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot
 (2.97 V, 1.08 V, 85 C) and ff_hot (3.63 V, 1.32 V, 85 C), or over the corners that a row names.
-The verdicts were `SIGNOFF OPEN` for signoff/rld.toml, with every built row met and only the
-rows on the pending list open, and `SIGNOFF PASS` for signoff/rld_amp.toml.
+The model's rows compare the real-number model with the transistors (the model bench fits it
+to the extracted core at each corner), and the sequencer's rows come from logic simulation of
+the RTL and the synthesised netlist and from the stock flow's routed layout. The verdicts were
+`SIGNOFF PASS` for both configurations, and `signoff/pending` is empty.
 
 | Row | Bench | Limit | tt | Worst, corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -70,8 +72,8 @@ rows on the pending list open, and `SIGNOFF PASS` for signoff/rld_amp.toml.
 | seq_route: routing violations, stock flow | seq_flow | 0 | 0 | no corners | routed layout | met |
 | seq_setup: worst setup slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 8.71 ns | no corners | routed layout | met |
 | seq_hold: worst hold slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 0.138 ns | no corners | routed layout | met |
-| model_pm_fast (own row): fitted model's phase margin, fast | model | at least 55 deg | 62.7 deg | 60.4 deg, ff_hot | model fitted to extracted | met |
-| model_pm_lp (own row): fitted model's phase margin, low-power | model | at least 55 deg | 67.2 deg | 65.0 deg, ff_hot | model fitted to extracted | met |
+| model_pm_fast (own row): fitted model's phase margin, fast | model | at least 55 deg | 62.5 deg | 60.4 deg, ff_hot | model fitted to extracted | met |
+| model_pm_lp (own row): fitted model's phase margin, low-power | model | at least 55 deg | 67.1 deg | 65.0 deg, ff_hot | model fitted to extracted | met |
 | rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.009 | 1.048, ss_cold | extracted | met |
 | rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 0.996 | 0.932, ff_hot | extracted | met |
 | rz_gm5_fast_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.961 to 1.028 | tt only | extracted | met |
@@ -85,11 +87,17 @@ rows on the pending list open, and `SIGNOFF PASS` for signoff/rld_amp.toml.
 
 The drawn core passed DRC (the kit's KLayout deck) and LVS, 12,186 um2, and the project's own
 check of LU.b and the wide-metal spacing rules found no violation (farthest N+ point 7.85 um from
-a substrate tie). The three planted faults were each caught: the precharge gate slip by
-function_tt, the nulling-gate slip by the core's pm_fast (-6.1 to -4.7 deg), the crossed pair
-straps by LVS.
+a substrate tie). The five planted faults were each caught: the precharge gate slip by
+function_tt, the nulling-gate slip by the core's pm_fast (-6.1 to -4.7 deg) and, planted once
+more, by the model's fitted margin (-7.0 to -4.7 deg), the crossed pair straps by LVS, and ready
+raised in SETTLE's first cycle by the sequencer's bench (1074 failures).
 
-CI took 14 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME), and `make` 6 minutes.
+The model agrees with the transistors' fast-mode settling within 2.0% at every corner (1.4 to
+2.0%, worst of the two edges), and within 2.2% in low-power mode. Longer records on the model
+(`make model_records`: 72 steps between every pair of input levels in each mode, and 200 frames
+with level steps and mode changes) found no miss at any corner.
+
+CI took 17 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 79 CPU-minutes).
 The crossing runs (`make crossings`, outside CI) met every row at every crossing; the design
 notes (`doc/design_notes.rst`) give their figures and each bench's CPU time per corner.
 
