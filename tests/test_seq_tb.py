@@ -24,11 +24,16 @@ MODEL = f"{CASES}/seq_model_standin.sv"
 
 
 def design(name):
-    return f"{STANDIN} {CASES}/seq_standin_{name}.sv"
+    """Files of a stand-in sequencer: its timing's macro (none for the datasheet's timing),
+    the stand-in and its rld_seq wrapper; a garbled case is a file of its own."""
+    if name == "garbled":
+        return f"{STANDIN} {CASES}/seq_standin_garbled.sv"
+    timing = "" if name == "clean" else f"{CASES}/seq_standin_{name}.svh "
+    return f"{timing}{STANDIN} {CASES}/seq_standin_top.sv"
 
 
 def model(name):
-    return f"{MODEL} {CASES}/seq_model_{name}.sv"
+    return f"{CASES}/seq_model_{name}.svh {MODEL} {CASES}/seq_model_top.sv"
 
 
 def run(command):

@@ -1,6 +1,10 @@
-// Line model stand-in that ends the simulation early
+// Line model stand-in as rld_model, its offset set by SEQ_MODEL_PARAMS
 
 `timescale 1ns / 1ps
+
+`ifndef SEQ_MODEL_PARAMS
+  `define SEQ_MODEL_PARAMS
+`endif
 
 module rld_model (
     input  logic vddh_on,
@@ -15,7 +19,7 @@ module rld_model (
     output real  i_vddl
 );
 
-  seq_model_standin #(.OffsetV(0.5e-3)) standin (
+  seq_model_standin #(`SEQ_MODEL_PARAMS) standin (
       .vddh_on(vddh_on),
       .vddl_on(vddl_on),
       .bias_en(bias_en),
@@ -28,9 +32,12 @@ module rld_model (
       .i_vddl (i_vddl)
   );
 
+  // End the simulation early where a case asks for it
+`ifdef SEQ_MODEL_STOP_NS
   initial begin
-    #2000.0;
+    #(`SEQ_MODEL_STOP_NS);
     $finish;
   end
+`endif
 
 endmodule

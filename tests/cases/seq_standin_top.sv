@@ -1,6 +1,10 @@
-// Sequencer stand-in, datasheet's timing
+// Sequencer stand-in as rld_seq, its timing set by SEQ_STANDIN_PARAMS
 
 `timescale 1ns / 1ps
+
+`ifndef SEQ_STANDIN_PARAMS
+  `define SEQ_STANDIN_PARAMS
+`endif
 
 module rld_seq (
     input  logic clk,
@@ -14,7 +18,7 @@ module rld_seq (
     output logic ready
 );
 
-  seq_standin standin (
+  seq_standin #(`SEQ_STANDIN_PARAMS) standin (
       .clk    (clk),
       .rst_n  (rst_n),
       .en     (en),

@@ -1,0 +1,2 @@
+// Sequencer stand-in, BIAS one cycle short in fast mode
+`define SEQ_STANDIN_PARAMS .BiasFastCycles(3)
