@@ -11,7 +11,7 @@ import model_measure as measure  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 MODEL = os.path.join(ROOT, "model", "rld_model.sv")
-STEP_TB = os.path.join(ROOT, "model", "rld_model_step.sv")
+WAVE_TB = os.path.join(ROOT, "model", "rld_model_wave.sv")
 SPICE_TIMEOUT_S = 1800
 MODEL_TIMEOUT_S = 120
 
@@ -211,19 +211,21 @@ def run_model(params, mode, tag):
     header = os.path.join(folder, f"params_{tag}.svh")
     write_params(header, params, os.environ.get("SIGNOFF_CORNER", "?"))
     binary = os.path.join(folder, f"model_{tag}.vvp")
-    run(["iverilog", "-g2012", "-o", binary, header, STEP_TB, MODEL],
+    run(["iverilog", "-g2012", "-o", binary, header, WAVE_TB, MODEL],
         os.path.join(folder, f"iverilog_{tag}.log"), MODEL_TIMEOUT_S)
     step = STEPS[mode]
     settle_ns = step["settle"] * 1e9
     rise_ns = settle_ns
     fall_ns = settle_ns + (step["fall"] - step["rise"]) * 1e9
     end_ns = settle_ns + (step["end"] - step["rise"]) * 1e9
+    levels = os.path.join(folder, f"levels_{tag}.txt")
+    with open(levels, "w") as file:
+        file.write(f"0 {V_LOW}\n{rise_ns} {V_HIGH}\n{fall_ns} {V_LOW}\n")
     wave = os.path.join(folder, f"model_{tag}.txt")
-    text = run(["vvp", "-n", binary, f"+fast={1 if mode == 'fast' else 0}", f"+v_low={V_LOW}",
-                f"+v_high={V_HIGH}", f"+t_rise_ns={rise_ns}", f"+t_fall_ns={fall_ns}",
-                f"+t_end_ns={end_ns}", f"+out={wave}"],
+    text = run(["vvp", "-n", binary, f"+fast={1 if mode == 'fast' else 0}", f"+steps={levels}",
+                f"+end_ns={end_ns}", f"+out={wave}"],
                os.path.join(folder, f"vvp_{tag}.log"), MODEL_TIMEOUT_S)
-    if "rld_model_step: done" not in text:
+    if "rld_model_wave: done" not in text:
         raise ToolError(f"the model's step did not reach its end, log vvp_{tag}.log")
     data = measure.read_table(wave, ["time", "vin", "vout"])
     return edges(data["time"], data["vin"], data["vout"], rise_ns * 1e-9, fall_ns * 1e-9,

@@ -503,7 +503,11 @@ model (``model/rld_model.sv``). vin, vout and the supply currents are reals
 in volts and amperes, and vddh_on and vddl_on tell the model which supplies
 are present. The model steps in fixed time (STEP_NS, 0.05 ns by default),
 so it runs in any simulator with real variables and delays; it is tested in
-Icarus 13 and Verilator 5 with ``--timing``.
+Icarus 13 and Verilator 5 with ``--timing``, which give the same waveform to
+the microvolt. An input that changes at the very instant of a model step is
+read at that step by one simulator and at the next by another: change vin
+between steps (the model's benches change it 10 ps after each 0.05 ns
+instant) where two simulators must agree.
 
 The model follows the amplifier's equations. The open loop into the 10 pF
 line is A0 (1 + s/wz) / ((1 + s/w1)(1 + s/w2)), fitted to the transistors' AC

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model_measure as measure  # noqa: E402
 
 MODEL = os.path.join(ROOT, "model", "rld_model.sv")
-STEP_TB = os.path.join(ROOT, "model", "rld_model_step.sv")
+WAVE_TB = os.path.join(ROOT, "model", "rld_model_wave.sv")
 TIMEOUT_S = 300
 
 # A two-pole loop with no zero and a second stage that never runs short of current
@@ -38,7 +38,7 @@ class ModelStep(unittest.TestCase):
         with open(header, "w") as file:
             file.write(macro(params))
         binary = os.path.join(self.folder, "step.vvp")
-        subprocess.run(["iverilog", "-g2012", "-o", binary, header, STEP_TB, MODEL],
+        subprocess.run(["iverilog", "-g2012", "-o", binary, header, WAVE_TB, MODEL],
                        check=True, timeout=TIMEOUT_S)
         return ["vvp", "-n", binary]
 
@@ -47,20 +47,22 @@ class ModelStep(unittest.TestCase):
         with open(header, "w") as file:
             file.write(macro(params))
         subprocess.run(["verilator", "--binary", "--timing", "-Wno-fatal", "-Wno-lint",
-                        "-Wno-style", "-Wno-ZERODLY", "--top-module", "rld_model_step", "-Mdir",
-                        os.path.join(self.folder, "obj"), "-o", "step", header, STEP_TB, MODEL],
+                        "-Wno-style", "-Wno-ZERODLY", "--top-module", "rld_model_wave", "-Mdir",
+                        os.path.join(self.folder, "obj"), "-o", "step", header, WAVE_TB, MODEL],
                        check=True, timeout=TIMEOUT_S, stdout=subprocess.DEVNULL)
         return [os.path.join(self.folder, "obj", "step")]
 
     def step(self, command, v_low, v_high, edge_ns=10.0, name="wave.txt"):
+        """Settle at v_low, step to v_high at 1500 ns and back at 2300 ns, end at 3100 ns."""
+        levels = os.path.join(self.folder, "levels.txt")
+        with open(levels, "w") as file:
+            file.write(f"0 {v_low}\n1500 {v_high}\n2300 {v_low}\n")
         wave = os.path.join(self.folder, name)
-        result = subprocess.run(command + ["+fast=1", f"+v_low={v_low}", f"+v_high={v_high}",
-                                           "+t_rise_ns=1500", "+t_fall_ns=2300",
-                                           "+t_end_ns=3100", f"+edge_ns={edge_ns}",
-                                           f"+out={wave}"],
+        result = subprocess.run(command + ["+fast=1", f"+steps={levels}", "+end_ns=3100",
+                                           f"+edge_ns={edge_ns}", f"+out={wave}"],
                                 capture_output=True, text=True, timeout=TIMEOUT_S)
         self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-        self.assertIn("rld_model_step: done", result.stdout)
+        self.assertIn("rld_model_wave: done", result.stdout)
         return measure.read_table(wave, ["time", "vin", "vout"])
 
     def test_small_step_overshoot_matches_the_closed_loop(self):
@@ -105,7 +107,7 @@ class ModelStep(unittest.TestCase):
                       I2_FALL_FAST=250e-6, Z_FAST_LO_HZ=-400e6, Z_FAST_HI_HZ=-300e6)
         icarus = self.step(self.icarus(params), 0.8, 1.6, name="icarus.txt")
         verilator = self.step(self.verilator(params), 0.8, 1.6, name="verilator.txt")
-        self.assertEqual(len(icarus["time"]), len(verilator["time"]))
+        self.assertEqual(icarus["time"], verilator["time"])
         worst = max(abs(a - b) for a, b in zip(icarus["vout"], verilator["vout"]))
         print(f"Icarus against Verilator: worst difference {worst * 1e6:.3f} uV")
         self.assertLess(worst, 1e-6)
@@ -113,7 +115,7 @@ class ModelStep(unittest.TestCase):
     def test_missing_argument_fails(self):
         result = subprocess.run(self.icarus(LINEAR) + ["+fast=1"], capture_output=True,
                                 text=True, timeout=TIMEOUT_S)
-        self.assertNotIn("rld_model_step: done", result.stdout)
+        self.assertNotIn("rld_model_wave: done", result.stdout)
         self.assertNotEqual(result.returncode, 0)
 
 
