@@ -308,7 +308,8 @@ Records on the model
    power-down between frames. It checks the fast wake against 1.5 us, the
    line against vin at every rise of ready and after every level step, ready
    falling after a mode change, and the supply current after en falls. The
-   run on the parameters of this commit gave:
+   run on the committed parameters, with the level-list top as it now
+   stands, gave:
 
    .. list-table::
       :header-rows: 1
@@ -322,15 +323,15 @@ Records on the model
         - 697.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.18 mV, 0
       * - ss_cold
-        - 128.8 ns (0.8 to 1.6 V)
-        - 722.1 ns (0.8 to 1.6 V)
+        - 128.9 ns (0.8 to 1.6 V)
+        - 723.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.16 mV, 0
       * - ss_hot
         - 148.3 ns (0.8 to 1.6 V)
         - 809.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.18 mV, 0
       * - ff_hot
-        - 132.3 ns (0.8 to 1.6 V)
+        - 132.5 ns (0.8 to 1.6 V)
         - 669.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.20 mV, 0
 
