@@ -109,10 +109,10 @@ Performance
 -----------
 
 The figures come from the sign-off run that CI made on a fresh clone of
-commit e7bdf9a (``signoff run signoff/rld.toml`` and ``signoff run
+commit 2a1962e (``signoff run signoff/rld.toml`` and ``signoff run
 signoff/rld_amp.toml``), except the tt power-down figures, which come from
 ``make`` (all benches at tt) on commit 1300806, whose circuits and measures
-are those of e7bdf9a. Limits are the
+are those of 2a1962e. Limits are the
 specification's, except the rows it does not name (Rz times gm5, the line's
 hold and precharge error, the level shifter, the current with VDDL absent),
 which are the project's own. "Extracted" marks a bench that simulates the
@@ -541,9 +541,11 @@ it leaves out:
   only the precharge time constant and the second stage's load current.
 * VOS is the corner's systematic offset, tens of microvolts. The mismatch
   spread, -5.6 to +7.0 mV (mean +/- 3 sigma), is not in the model.
-* The line holds exactly while the output switch is open. The transistors'
-  line steps by 16 to 33 mV at power-down and moves by up to 7.3 mV while
-  the amplifier wakes.
+* The line holds exactly while the output switch is open, and takes the
+  parked amplifier's level at once when it closes. The transistors' line
+  steps by 16 to 33 mV at power-down, moves by up to 7.3 mV while the
+  amplifier wakes, and is kicked by a few mV as the switches change over at
+  PRE's end (see the wake-up curve).
 * i_vddl covers the level shifters and detector only. The sequencer's own
   VDDL current (up to 0.8 uA idle at ff_hot with the clock running) is not
   in the model; the pd bench gives the whole IP's power-down current.

@@ -542,7 +542,8 @@ Time of each bench
    With the model bench, the sequencer's bench, reset test and stock flow,
    and two more planted faults, CI on a fresh clone of commit e7bdf9a took
    17 minutes (79 minutes of CPU): the sign-off's spec check 658 s and its
-   faults 248 s for signoff/rld.toml.
+   faults 248 s for signoff/rld.toml. On commit 2a1962e it took 17.5 minutes
+   (77 minutes of CPU), with the same figures.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter
