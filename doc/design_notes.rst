@@ -273,7 +273,9 @@ The model against the nulling slip
    The slip (M9's gate on the replica's diode node) moves no operating point,
    but the open loop fitted to the transistors' response follows it. Fitted
    margins of the model bench, fast and low-power, worse end of the input
-   range:
+   range (clean: the CI runs of commits e7bdf9a and 2a1962e; slip:
+   ``signoff sim`` of the model bench on a copy with the slip's patch, all
+   four corners):
 
    .. list-table::
       :header-rows: 1
