@@ -1,5 +1,6 @@
 # Model bench measurements
 
+import bisect
 import cmath
 import math
 
@@ -55,10 +56,22 @@ def crossing(time, values, level, start, stop, rising):
 
 
 def window_mean(time, values, start, stop):
-    picked = [v for t, v in zip(time, values) if start <= t <= stop]
-    if not picked:
-        raise MeasureError(f"no samples between {start:.4g} and {stop:.4g} s")
-    return sum(picked) / len(picked)
+    """Time-weighted mean over [start, stop], as ngspice's meas avg takes it: ngspice's time
+    steps are uneven, so a plain mean of the samples would weigh its busy stretches more."""
+    if not (stop > start and time and time[0] <= start and stop <= time[-1]):
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+
+    def at(x):
+        i = max(1, bisect.bisect_left(time, x))
+        if time[i] == time[i - 1]:
+            return values[i]
+        return values[i - 1] + (values[i] - values[i - 1]) * (x - time[i - 1]) / (time[i] - time[i - 1])
+
+    first, last = bisect.bisect_right(time, start), bisect.bisect_left(time, stop)
+    points = [(start, at(start))] + list(zip(time[first:last], values[first:last]))
+    points.append((stop, at(stop)))
+    area = sum((x1 - x0) * (y0 + y1) / 2 for (x0, y0), (x1, y1) in zip(points, points[1:]))
+    return area / (stop - start)
 
 
 def edge_figures(time, source, output, start, stop, rising, tolerance=1e-3):

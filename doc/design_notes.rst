@@ -576,6 +576,15 @@ Offset from a failed operating point
    offset of -1200 mV. The offset bench now checks the buffer's gain from vin
    to out (0.9 to 1.1) with ``tf`` before it reads the offset.
 
+Final value from uneven time steps
+   The model bench first took each edge's final value as the plain mean of
+   the samples in its window, while ngspice's time steps are uneven, and the
+   plot script kept a time-weighted mean of its own. The bench's measure is
+   now time-weighted, as ``meas ... avg`` is, and the plot script uses it.
+   The model's parameters, its figures at every corner, the records and the
+   plots came out the same (``make model_params``, ``make model_records``,
+   ``make plots`` rerun on the change).
+
 Initial condition and a crash
    ``.ic v(vout)=0`` made ngspice 45 crash (segmentation fault) with one of
    the measurement tests' stand-ins. The wake bench discharges the line with

@@ -81,6 +81,30 @@ class EdgeFigures(unittest.TestCase):
             measure.edge_figures(time, source, output, 50e-9, 1.0e-6, True)
 
 
+class WindowMean(unittest.TestCase):
+    def test_time_weighted_on_uneven_steps(self):
+        # 0 V for 1 s, a ramp over 0.5 s, then 1 V for 2.5 s: 2.75 V s over 4 s
+        t, v = [0.0, 1.0, 1.5, 4.0], [0.0, 0.0, 1.0, 1.0]
+        self.assertAlmostEqual(measure.window_mean(t, v, 0.0, 4.0), 2.75 / 4)
+        self.assertAlmostEqual(measure.window_mean(t, v, 1.25, 4.0), (0.25 * 0.75 + 2.5) / 2.75)
+
+    def test_window_outside_the_waveform_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.window_mean([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], 1.0, 5.0)
+
+
+class Crossings(unittest.TestCase):
+    def test_first_crossing_in_each_direction(self):
+        t = [0.0, 1.0, 2.0, 3.0, 4.0]
+        v = [0.0, 1.0, 3.0, 3.0, 0.0]
+        self.assertAlmostEqual(measure.crossing(t, v, 2.0, 0.0, 4.0, True), 1.5)
+        self.assertAlmostEqual(measure.crossing(t, v, 2.0, 0.0, 4.0, False), 3 + 1 / 3)
+
+    def test_no_crossing_in_that_direction_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.crossing([0.0, 1.0, 2.0], [3.0, 1.0, 0.0], 2.0, 0.0, 2.0, True)
+
+
 class WorstEdge(unittest.TestCase):
     def test_worst_of_both_edges_in_both_orders(self):
         self.assertAlmostEqual(measure.worst_edge_error(130e-9, 100e-9, 95e-9, 100e-9), 30.0)
