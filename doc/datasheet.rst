@@ -109,10 +109,10 @@ Performance
 -----------
 
 The figures come from the sign-off run that CI made on a fresh clone of
-commit 2a1962e (``signoff run signoff/rld.toml`` and ``signoff run
+commit 4b98cdc (``signoff run signoff/rld.toml`` and ``signoff run
 signoff/rld_amp.toml``), except the tt power-down figures, which come from
 ``make`` (all benches at tt) on commit 1300806, whose circuits and measures
-are those of 2a1962e. Limits are the
+are those of 4b98cdc. Limits are the
 specification's, except the rows it does not name (Rz times gm5, the line's
 hold and precharge error, the level shifter, the current with VDDL absent),
 which are the project's own. "Extracted" marks a bench that simulates the

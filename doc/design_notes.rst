@@ -273,7 +273,7 @@ The model against the nulling slip
    The slip (M9's gate on the replica's diode node) moves no operating point,
    but the open loop fitted to the transistors' response follows it. Fitted
    margins of the model bench, fast and low-power, worse end of the input
-   range (clean: the CI runs of commits e7bdf9a and 2a1962e; slip:
+   range (clean: the CI runs of commits e7bdf9a, 2a1962e and 4b98cdc; slip:
    ``signoff sim`` of the model bench on a copy with the slip's patch, all
    four corners):
 
@@ -545,7 +545,8 @@ Time of each bench
    and two more planted faults, CI on a fresh clone of commit e7bdf9a took
    17 minutes (79 minutes of CPU): the sign-off's spec check 658 s and its
    faults 248 s for signoff/rld.toml. On commit 2a1962e it took 17.5 minutes
-   (77 minutes of CPU), with the same figures.
+   (77 minutes of CPU), and on 4b98cdc 17 minutes (78 minutes of CPU), with
+   the same figures.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

@@ -34,7 +34,7 @@ resistance follows 1/gm5 in both modes and at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
-clone of commit 2a1962e, which ran `signoff run signoff/rld.toml` and `signoff run
+clone of commit 4b98cdc, which ran `signoff run signoff/rld.toml` and `signoff run
 signoff/rld_amp.toml`. The amplifier core (rld_amp) is drawn, and every bench that holds it
 simulates its extracted layout; the bias bank, level shifters, VDDL detector and precharge switch
 are schematics with estimated wire loads. "Extracted" below marks a figure from a bench with the
@@ -97,7 +97,7 @@ The model agrees with the transistors' fast-mode settling within 2.0% at every c
 (`make model_records`: 72 steps between every pair of input levels in each mode, and 200 frames
 with level steps and mode changes) found no miss at any corner.
 
-CI took 17.5 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 77 CPU-minutes).
+CI took 17 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 78 CPU-minutes).
 The crossing runs (`make crossings`, outside CI) met every row at every crossing; the design
 notes (`doc/design_notes.rst`) give their figures and each bench's CPU time per corner.
 
