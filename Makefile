@@ -10,11 +10,12 @@ NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rld_seq.spice
 COSIM := build/cosim/rld_top.spice build/cosim/rld_seq.vvp
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd ls powerup
-LAYOUT := build/layout/rld_amp.gds
+DRAWN := rld_amp
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout layout_png typical crossings test clean seq_flow model_params model_records plots
+.PHONY: all netlists layout rules layout_png typical crossings test clean seq_flow model_params model_records plots
 
 all: typical
 
@@ -51,20 +52,29 @@ build/cosim/rld_seq.vvp: build/netlist/rld_seq.spice flow/rld_seq_cosim.v \
 	@grep -v 'sorry: ifnone with an edge-sensitive path' build/cosim/iverilog.log || true
 	mv $@.tmp $@
 
-# Draw the amplifier core with the kit's device generators
+# Draw each analog leaf with the kit's device generators
 # Magic exits 0 after an error in its script, so the GDS, written last, is the check.
-layout: $(LAYOUT)
-netlists: $(LAYOUT)
+layout: $(LAYOUTS)
+netlists: $(LAYOUTS)
 
-$(LAYOUT): layout/rld_amp.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rld_amp.tcl < /dev/null > build/layout/rld_amp.log 2>&1
-	@test -s $@ || { cat build/layout/rld_amp.log; echo "layout/rld_amp.tcl wrote no $@"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
+	@test -s $@ || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
 
-# Picture of the core for the datasheet
-layout_png: $(LAYOUT)
-	$(PYTHON_EXE) layout/layout_png.py $(LAYOUT) doc/rld_amp_layout.png
+# Measure two of the kit's rules on every drawn leaf
+rules: $(LAYOUTS)
+	@status=0; for cell in $(DRAWN); do \
+	  echo "rule check of $$cell"; \
+	  $(PYTHON_EXE) layout/rule_check.py build/layout/$$cell.gds --top $$cell || status=1; \
+	done; exit $$status
+
+# Pictures of the drawn leaves for the datasheet
+layout_png: $(LAYOUTS)
+	for cell in $(DRAWN); do \
+	  $(PYTHON_EXE) layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; \
+	done
 
 # Plots for the datasheet, with matplotlib in a virtual environment of their own
 build/venv/matplotlib.stamp:

@@ -1,5 +1,6 @@
 # Amplifier core layout
 
+source layout/draw.tcl
 set gds build/layout/rld_amp.gds
 
 # Track heights, in um
@@ -22,170 +23,6 @@ set pmos_y 25.0
 drc off
 load rld_amp -force
 box values 0 0 0 0
-
-# Coordinate on the 5 nm grid
-proc c {value} {
-    return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [c $x1] [c $y1] [c $x2] [c $y2]
-    paint $layer
-}
-
-# Kit device, placed by its diffusion's lower-left corner
-# Sources and drains keep metal1 only over the diffusion, which halves the coupling
-# between them: drive and out meet across the output switch.
-proc mos {name type w l nf x y} {
-    global dev
-    set margin [expr {[string match *pmos $type] ? 0.62 : 0.0}]
-    set below [expr {[string match *pmos $type] ? 0.62 : 0.18}]
-    box values [c [expr {$x - $margin}]] [c [expr {$y - $below}]] \
-        [c [expr {$x - $margin}]] [c [expr {$y - $below}]]
-    magic::gencell sg13g2::$type $name w $w l $l nf $nf guard 0 conn_gates 1 \
-        viagate 0 viasrc 0 viadrn 0 topc 1 botc 0 doports 0
-    set pitch [expr {$l + 0.38}]
-    array set dev [list $name,x $x $name,y $y $name,w $w $name,pitch $pitch $name,nf $nf]
-
-    # The stripes below assume the generator's finger pitch
-    select cell $name
-    set bbox [box values]
-    set width [expr {[lindex $bbox 2] - [lindex $bbox 0]}]
-    if {abs($width - ($nf * $pitch + 0.3 + 2 * $margin)) > 0.003} {
-        error "$name is [format %.3f $width] um wide"
-    }
-    select clear
-
-    # Gate strap along the top, for a via1 anywhere on it
-    rect metal1 [stripe $name 0] [expr {$y + $w + 0.14}] [stripe $name $nf] [expr {$y + $w + 0.40}]
-}
-
-proc stripe {name k} {
-    global dev
-    return [expr {$dev($name,x) + 0.15 + $k * $dev($name,pitch)}]
-}
-
-proc gate_x {name k} {
-    global dev
-    return [expr {$dev($name,x) + 0.15 + ($k + 0.5) * $dev($name,pitch)}]
-}
-
-# Metal2 from y1 to a track or rail, with a via2 onto a track
-proc drop {net lev x y1} {
-    global level bars tracks verticals
-    set y2 $level($lev)
-    if {$lev in $bars} {
-        set end $y2
-    } elseif {$y2 > $y1} {
-        set end [expr {$y2 + 0.15}]
-    } else {
-        set end [expr {$y2 - 0.15}]
-    }
-    set low [expr {min($y1, $end)}]
-    set high [expr {max($y1, $end)}]
-    rect metal2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
-    lappend verticals [list $x $low $high $net]
-    if {$lev ni $bars} {
-        rect via2 [expr {$x - 0.1}] [expr {$y2 - 0.1}] [expr {$x + 0.1}] [expr {$y2 + 0.1}]
-        lappend tracks($lev,$net) $x
-    }
-}
-
-# Source or drain stripe k to a net, from the end that faces its track
-proc sd {name k net lev} {
-    global dev level
-    set x [stripe $name $k]
-    set top [expr {$dev($name,y) + $dev($name,w)}]
-    if {$level($lev) > $top} {
-        set y [expr {$top - 0.3}]
-        set start [expr {$y - 0.15}]
-    } else {
-        set y [expr {$dev($name,y) + 0.3}]
-        set start [expr {$y + 0.15}]
-    }
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    drop $net $lev $x $start
-}
-
-# Every even stripe to one net, every odd stripe to another
-proc sds {name even even_lev odd odd_lev} {
-    global dev
-    for {set k 0} {$k <= $dev($name,nf)} {incr k} {
-        if {$k % 2 == 0} {
-            sd $name $k $even $even_lev
-        } else {
-            sd $name $k $odd $odd_lev
-        }
-    }
-}
-
-# Gate strap to a net through a via1 above gate k
-proc gate {name k net lev} {
-    global dev level
-    set x [gate_x $name $k]
-    set y [expr {$dev($name,y) + $dev($name,w) + 0.27}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$level($lev) > $y} {
-        drop $net $lev $x [expr {$y - 0.15}]
-    } else {
-        drop $net $lev $x [expr {$y + 0.15}]
-    }
-}
-
-# Metal4 between tracks of one net
-proc jumper {net x args} {
-    global level tracks jumpers
-    set ys {}
-    foreach lev $args {
-        set y $level($lev)
-        lappend ys $y
-        rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        lappend tracks($lev,$net) $x
-    }
-    set low [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-    set high [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    rect metal4 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $high
-    lappend jumpers [list $x $low $high $net]
-}
-
-# Tie strip with one row of contacts
-proc tie {diff contact x1 y1 x2 y2} {
-    rect $diff $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set ym [expr {($y1 + $y2) / 2.0}]
-        rect $contact [expr {$x1 + 0.12}] [expr {$ym - 0.08}] [expr {$x2 - 0.12}] [expr {$ym + 0.08}]
-        rect metal1 [expr {$x1 + 0.05}] [expr {$ym - 0.15}] [expr {$x2 - 0.05}] [expr {$ym + 0.15}]
-    } else {
-        set xm [expr {($x1 + $x2) / 2.0}]
-        rect $contact [expr {$xm - 0.08}] [expr {$y1 + 0.12}] [expr {$xm + 0.08}] [expr {$y2 - 0.12}]
-        rect metal1 [expr {$xm - 0.15}] [expr {$y1 + 0.05}] [expr {$xm + 0.15}] [expr {$y2 - 0.05}]
-    }
-}
-
-# Closed ring of tie strips
-proc ring {diff contact x1 y1 x2 y2} {
-    tie $diff $contact $x1 $y1 $x2 [expr {$y1 + 0.4}]
-    tie $diff $contact $x1 [expr {$y2 - 0.4}] $x2 $y2
-    tie $diff $contact $x1 $y1 [expr {$x1 + 0.4}] $y2
-    tie $diff $contact [expr {$x2 - 0.4}] $y1 $x2 $y2
-}
-
-# Row of via1 between a tie's metal1 and a metal2 rail
-proc via1_row {x1 x2 y} {
-    for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.3} {set x [expr {$x + 1.0}]} {
-        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-}
-
-proc pin {name layer x y {port 1}} {
-    box values [c [expr {$x - 0.05}]] [c [expr {$y - 0.05}]] [c [expr {$x + 0.05}]] [c [expr {$y + 0.05}]]
-    label $name c $layer
-    if {$port} {
-        select area label
-        port make
-        select clear
-    }
-}
 
 # Input pair, M1 (A) and M2 (B) interleaved ABBA ABBA between dummies, in its own well
 set pair_units {D A B B A A B B A D}
@@ -401,51 +238,17 @@ rect metal5 180.19 18.29 180.81 18.91
 rect via5 180.19 18.29 180.81 18.91
 rect metal6 179.68 17.78 186.0 19.42
 
-# Tracks, from first to last via
-set drawn {}
-foreach key [lsort [array names tracks]] {
-    lassign [split $key ,] lev net
-    set x1 [expr {[tcl::mathfunc::min {*}$tracks($key)] - 0.3}]
-    set x2 [expr {[tcl::mathfunc::max {*}$tracks($key)] + 0.3}]
-    foreach other $drawn {
-        lassign $other olev onet ox1 ox2
-        if {$olev eq $lev && $x1 < $ox2 + 0.5 && $ox1 < $x2 + 0.5} {
-            error "tracks $net and $onet overlap on $lev"
-        }
-    }
-    lappend drawn [list $lev $net $x1 $x2]
-    set y $level($lev)
-    rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    set track($net) [list $lev $x1]
-}
-
-# Verticals of different nets apart
-foreach kind {verticals jumpers} gap {0.41 0.51} {
-    set items [set $kind]
-    for {set i 0} {$i < [llength $items]} {incr i} {
-        lassign [lindex $items $i] x low high net
-        for {set j [expr {$i + 1}]} {$j < [llength $items]} {incr j} {
-            lassign [lindex $items $j] ox olow ohigh onet
-            if {$net ne $onet && abs($x - $ox) < $gap && $low < $ohigh + 0.21 && $olow < $high + 0.21} {
-                error "$kind of $net and $onet at x $x and $ox touch"
-            }
-        }
-    }
-}
+draw_tracks
+check_apart
 
 # Ports and probed nets
 foreach net {inp inn out vbp pd park} {
-    lassign $track($net) lev x
-    pin $net metal3 [expr {$x + 0.2}] $level($lev)
+    track_pin $net
 }
 pin vddh metal2 1.5 41.5
 pin vss metal2 1.5 1.0
 foreach net {a nz g9 rep drive d1 tail feedback} {
-    lassign $track($net) lev x
-    pin $net metal3 [expr {$x + 0.2}] $level($lev) 0
+    track_pin $net 0
 }
 
-select top cell
-file mkdir [file dirname $gds]
-gds write $gds
-quit -noprompt
+write_cell $gds

@@ -7,9 +7,9 @@ status=0
 echo "== build"
 make netlists
 
-# Measure two of the kit's rules on the drawn core
-echo "== own rule check on the drawn core"
-python3 layout/rule_check.py build/layout/rld_amp.gds --top rld_amp || status=1
+# Measure two of the kit's rules on every drawn leaf
+echo "== own rule check on the drawn leaves"
+make rules || status=1
 
 # Test the benches' own measurements
 echo "== measurement tests"
