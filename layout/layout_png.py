@@ -1,12 +1,11 @@
-"""Layout picture: writes doc/rld_amp_layout.png from build/layout/rld_amp.gds."""
+"""Layout picture of a drawn leaf: layout_png.py GDS PNG."""
 
 import os
 import sys
 
 import klayout.lay as lay
 
-gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/rld_amp.gds"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/rld_amp_layout.png"
+gds, png = sys.argv[1], sys.argv[2]
 colours = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 shown = {"NWell", "Activ", "GatPoly", "Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "MIM", "TopMetal1"}
 
@@ -22,9 +21,10 @@ for layer in view.each_layer():
     layer.visible = name in shown and purpose == "drawing"
 view.max_hier()
 
-# Write about 7 pixels per um
+# Write 40 pixels per um, or fewer where the cell is wider than 1600 pixels would show
 box = view.active_cellview().cell.dbbox().enlarged(2.0, 2.0)
-width = 1600
-height = round(width * box.height() / box.width())
+scale = min(40.0, 1600 / box.width())
+width = round(scale * box.width())
+height = round(scale * box.height())
 view.save_image_with_options(png, width, height, 0, 1, 0, box, False)
 print(f"wrote {png}, {width} x {height} pixels")
