@@ -171,22 +171,3 @@ N 1300 -700 1320 -700 {lab=vddh}
 C {devices/lab_pin.sym} 1320 -700 2 0 {name=l44 sig_type=std_logic lab=vddh}
 T {off: vbp to vddh, so every PMOS on
 vbp is off} 1340 -750 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 0 250 0 0 {name=Cw1
-model=cparasitic
-C=20f
-spiceprefix=X
-}
-N 0 220 0 200 {lab=iref}
-C {devices/lab_pin.sym} 0 200 3 0 {name=l45 sig_type=std_logic lab=iref}
-N 0 280 0 300 {lab=vss}
-C {devices/lab_pin.sym} 0 300 1 0 {name=l46 sig_type=std_logic lab=vss}
-T {estimated wire load} 30 200 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cpara.sym} 400 250 0 0 {name=Cw2
-model=cparasitic
-C=30f
-spiceprefix=X
-}
-N 400 220 400 200 {lab=vbp}
-C {devices/lab_pin.sym} 400 200 3 0 {name=l47 sig_type=std_logic lab=vbp}
-N 400 280 400 300 {lab=vss}
-C {devices/lab_pin.sym} 400 300 1 0 {name=l48 sig_type=std_logic lab=vss}

@@ -14,6 +14,7 @@ make rules || status=1
 # Test the benches' own measurements
 echo "== measurement tests"
 python3 tests/test_block_measures.py
+python3 tests/test_bias_bench.py
 python3 tests/test_pre_bench.py
 python3 tests/test_measures.py
 python3 tests/test_cosim.py

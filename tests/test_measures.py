@@ -26,12 +26,12 @@ FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
 CHECKPOINT = re.compile(r"^checkpoint (\w+): (pass|FAIL)")
 
 
-def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="top"):
+def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="top", edit=None):
     """Run benches/BENCH.spice at tt with its cells replaced by a stand-in.
 
     swap names the include that the stand-in replaces ("top": the deck's top
     level); with swap=None the stand-in is added instead, for decks that use
-    listed cells by name.
+    listed cells by name. edit, if given, rewrites each line of the deck's body.
     Returns (figures, checkpoints, log)."""
     with open(os.path.join(ROOT, "benches", bench + ".spice")) as deck_file:
         lines = deck_file.read().splitlines()
@@ -48,6 +48,8 @@ def run_bench(bench, standin, params, vdd=3.3, vddl=1.2, swap="top"):
             swapped = True
         elif match and not os.path.isabs(match.group(1)):
             line = ".include " + os.path.join(ROOT, match.group(1))
+        if edit is not None:
+            line = edit(line)
         body.append(line)
     if swap is None:
         body.insert(0, ".include " + os.path.join(ROOT, "tests", "cases", standin))
