@@ -14,7 +14,7 @@ C {devices/ipin.sym} -400 -450 0 0 {name=p6 lab=en_hb}
 C {devices/ipin.sym} -400 -420 0 0 {name=p7 lab=fast_h}
 C {devices/ipin.sym} -400 -390 0 0 {name=p8 lab=fast_hb}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB0
-l=2u
+l=4u
 w=16u
 ng=8
 m=1
@@ -29,8 +29,10 @@ N -20 0 -40 0 {lab=iref}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l11 sig_type=std_logic lab=iref}
 N 20 0 40 0 {lab=vss}
 C {devices/lab_pin.sym} 40 0 2 0 {name=l12 sig_type=std_logic lab=vss}
-T {input diode: 8 units of 2u/2u,
-1.25 uA each from iref = 10 uA} 60 -50 0 0 0.25 0.25 {}
+T {input diode: 8 units of 2u/4u,
+1.25 uA each from iref = 10 uA; the legs'
+drains sit 2 V above it, and 2u units left
+up to 11% more current at ff_hot (4u: 5.7%)} 60 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -400 0 0 0 {name=MOFF
 l=0.45u
 w=2u
@@ -50,7 +52,7 @@ C {devices/lab_pin.sym} -360 0 2 0 {name=l16 sig_type=std_logic lab=vss}
 T {off: steers iref to vss, so MB0's
 gate falls} -340 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 480 0 0 0 {name=MBF
-l=2u
+l=4u
 w=16u
 ng=8
 m=1
@@ -67,7 +69,7 @@ N 500 0 520 0 {lab=vss}
 C {devices/lab_pin.sym} 520 0 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {fast leg: 8 units, 10 uA on vbp} 540 -50 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=MBL
-l=2u
+l=4u
 w=2u
 ng=1
 m=1
