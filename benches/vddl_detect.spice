@@ -19,15 +19,22 @@ xwire absent 0 cparasitic C=20f
 
 .control
 save v(vddh) v(vddl) v(absent) i(vvddh)
-tran 10n 40u
+
+* Run 40 us with steps of at most 5 ns
+* During the ramp the stack's inner nodes swing to about -6 V: the quasi-static
+* charge model of a 30 um channel on a nearly floating node, which shrinks with
+* slower ramps (-0.7 V over 10 us). Without the step limit the run stopped with
+* 'timestep too small' at fs, -40 C.
+tran 10n 40u 0 5n
 
 * Check the run reached its end
 let t_end = time[length(time) - 1]
 let valid = t_end ge 40u * 0.999
 
 * Read absent with VDDL absent after the ramp, present, and absent again
-* After the ramp the stack's channel charge is drawn from absent, so the
-* lowest level comes about 1 us after VDDH is up, not at the ramp's end.
+* After the ramp the stack's inner nodes recharge partly from absent, so its
+* lowest level comes about 1 us after VDDH is up, not at the ramp's end. The
+* model's swing of those nodes deepens that dip, which errs on the safe side.
 let absent_up = -1
 meas tran absent_up min v(absent) from=1u to=4u
 let absent_present = -1
