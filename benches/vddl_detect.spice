@@ -7,7 +7,7 @@ vvddh vddh 0 pwl(0 0 1u {vdd})
 vsupply vddl_src 0 pwl(0 0 4u 0 4.1u {vddl} 20u {vddl} 20.1u 0)
 rsupply vddl_src vddl 100
 
-* The detector on VDDH alone, so i(vvddh) is its current
+* Place the detector alone on VDDH, so i(vvddh) is its current
 xdetect vddh vddl 0 absent rld_vddl_detect
 
 * Load absent with the four shifters' clamp gates and their wire
