@@ -31,6 +31,10 @@ xwire_absent absent 0 cparasitic C=20f
 save v(in) v(out) v(out_b) v(absent) v(b) v(vddh) v(vddl) i(vdetect)
 tran 0.1n 500n
 
+* Check the run reached its end
+let t_end = time[length(time) - 1]
+let ended = t_end ge 500n * 0.999
+
 let vdd_now = v(vddh)[0]
 let vddl_now = v(vddl)[0]
 let in_half = vddl_now / 2
@@ -42,19 +46,19 @@ meas tran rise_s trig v(in) val=$&in_half rise=1 from=50n targ v(out) val=$&out_
 let fall_s = -1
 meas tran fall_s trig v(in) val=$&in_half fall=1 from=50n targ v(out) val=$&out_half fall=1 from=50n
 
-if rise_s < 0
+if rise_s < 0 or not ended
   echo "t_rise_ns = failed"
 else
   let t_rise_ns = rise_s * 1e9
   echo "t_rise_ns = $&t_rise_ns"
 end
-if fall_s < 0
+if fall_s < 0 or not ended
   echo "t_fall_ns = failed"
 else
   let t_fall_ns = fall_s * 1e9
   echo "t_fall_ns = $&t_fall_ns"
 end
-if rise_s < 0 or fall_s < 0
+if rise_s < 0 or fall_s < 0 or not ended
   echo "t_delay_ns = failed"
 else
   let t_delay_ns = max(rise_s, fall_s) * 1e9
@@ -66,7 +70,7 @@ let out_b_high = -1
 meas tran out_b_high find v(out_b) at=90n
 let out_b_low = -1
 meas tran out_b_low find v(out_b) at=290n
-if out_b_high < -0.5 or out_b_low < -0.5
+if out_b_high < -0.5 or out_b_low < -0.5 or not ended
   echo "out_b_swing_v = failed"
 else
   let out_b_swing_v = out_b_high - out_b_low
@@ -78,13 +82,13 @@ let absent_level = -1
 meas tran absent_level avg v(absent) from=400n to=500n
 let detect_current = -1
 meas tran detect_current avg i(vdetect) from=400n to=500n
-if absent_level < -0.5
+if absent_level < -0.5 or not ended
   echo "absent_mv = failed"
 else
   let absent_mv = absent_level * 1e3
   echo "absent_mv = $&absent_mv"
 end
-if detect_current < -0.5
+if detect_current < -0.5 or not ended
   echo "i_detect_na = failed"
 else
   let i_detect_na = detect_current * 1e9
@@ -96,7 +100,7 @@ let line_on = -1
 meas tran line_on find v(b) at=295n
 let line_off = -1
 meas tran line_off find v(b) at=450n
-if line_on < 0 or line_off < 0
+if line_on < 0 or line_off < 0 or not ended
   echo "pre_step_mv = failed"
 else
   let pre_step_mv = (line_off - line_on) * 1e3
