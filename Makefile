@@ -9,8 +9,8 @@ LEAVES := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rld_seq.spice
 COSIM := build/cosim/rld_top.spice build/cosim/rld_seq.vvp
 STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
-BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd ls powerup
-DRAWN := rld_amp rld_bias rld_pre
+BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd powerup
+DRAWN := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3

@@ -15,7 +15,9 @@ make rules || status=1
 echo "== measurement tests"
 python3 tests/test_block_measures.py
 python3 tests/test_bias_bench.py
+python3 tests/test_ls_bench.py
 python3 tests/test_pre_bench.py
+python3 tests/test_vddl_detect_bench.py
 python3 tests/test_measures.py
 python3 tests/test_cosim.py
 python3 tests/test_rules.py
