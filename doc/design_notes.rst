@@ -122,6 +122,133 @@ Facing wide lines that the kit's deck passes
    On the drawn core both counts are 0, and the farthest N+ point is 7.85 um
    from a tie.
 
+Drawn leaves
+------------
+
+Every analog leaf is drawn in a Magic Tcl script of its own (``layout/``),
+with the procedures that the core's script had (device placement, source,
+drain and gate drops, tracks, jumpers, ties and pins) moved to
+``layout/draw.tcl``; the core's GDS came out with the same shapes on every
+layer after the move. Each leaf has its own configuration of kind analog
+(DRC, LVS, extraction and its own rows on the extracted cell), and its
+layout key in ``signoff/rld.toml``, so every whole-circuit row simulates
+extracted analog cells. Sizes are from the signoff runs of each
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Area (um2)
+     - Wiring (fF)
+     - Layout
+   * - rld_bias
+     - 120.8 x 21.5
+     - 2,597
+     - 92.9
+     - the 17 mirror units (2u/4u) in one row and orientation,
+       D A F A F F A F A L A F A F F A F A D (MB0, MBF, MBL), so both mode
+       ratios share one centroid; the vbp diode D P P D beside the pull-up
+   * - rld_ls
+     - 19.1 x 12.3
+     - 235
+     - 20.3
+     - input pair and cross-coupled pair each mirrored about one axis, drains
+       inside, each latch node one straight metal2 line; the 1.2 V inverter
+       under MP1 in a vddl well of its own, 2.9 um from the vddh well
+   * - rld_pre
+     - 9.5 x 24.2
+     - 231
+     - 21.4
+     - NMOS fingers a b a b a under PMOS fingers b a b a b a b a b, so a and b
+       each have 7 stripes; the gate track on beside a, two tracks from b
+   * - rld_vddl_detect
+     - 261.9 x 17.1
+     - 4,478
+     - 98.1
+     - the eight 0.3/30 um gates as one row in one well, the 14 um MIM beside
+       it, the pull-down in a tie ring of its own
+
+The rule script found no LU.b or wide-metal violation on any of them (the
+farthest N+ point from a tie is 2.60, 3.30, 2.21 and 1.00 um).
+
+Bias bank currents 11% high
+   With 2u/2u mirror units the bank's outputs (bench copies of M7, M6 and
+   M12) ran 6.5 to 11.1% above their design values, worst at ff_hot in
+   low-power mode (signoff run of ``signoff/rld_bias.toml``, extracted; the
+   schematic gave the same), against the project's 10% row. Every error was
+   positive: the legs' drains sit near vbp, more than 2 V above the diode's
+   0.8 V, and 2 um channels leave that much output conductance. Units of
+   2u/3u brought ff_hot to 7.3% and 2u/4u to 5.7% (scratch runs on the
+   schematic). The units are now 2u/4u: 3.3 to 5.7% over the corners on the
+   extracted bank. MB0's gate capacitance doubles, which the wake bench
+   at tt did not see (611.7 ns, the same as before).
+
+Precharge step larger on the extracted switch
+   The extracted switch leaves -5.9 mV on the line at 0.8 V at tt, against
+   -4.1 mV for its schematic in the same bench (signoff sim of the pre bench
+   with and without ``--schematic``). The wiring capacitance accounts for
+   0.3 mV of it; the rest comes from the finger-by-finger devices that the
+   extraction writes, which the kit's model treats without the schematic's
+   layout estimates (pre_layout=0). The gate track on was moved from beside b
+   to beside a, which brought the 0.8 V step from -6.0 to -5.9 mV at tt and
+   from -7.7 to -7.5 mV at ff_hot. The worst, 7.5 mV, is inside the
+   project's 10 mV row; SETTLE removes it long before ready.
+
+Precharge gate slip in both views
+   Once the switch is drawn, function_tt simulates its extracted netlist, so
+   the planted slip (the PMOS gate on on) is made in ``layout/rld_pre.tcl``
+   too: the PMOS gates drop to a track of on, a jumper joins it to the NMOS
+   gate's track, and the on_b pin is left with nothing on it. LVS of the
+   slipped copy matches, and the frame bench at tt on it failed its
+   off-isolation checkpoint (the line followed vin to 1.6 V while off).
+
+Drawn level shifter
+   The 1.2 V inverter first had a column of its own beside the vddh well:
+   311 um2. It now sits under MP1, its PMOS in a vddl well between the rows:
+   235 um2. The extracted shifter is about 40% slower than its schematic,
+   9.22 ns against 6.66 ns at tt and 13.96 ns against 9.96 ns at ss_hot (ls
+   bench), because the slow edge is n rising through the 0.3/5 um load and n
+   carries about 8.5 fF of wiring. The margin against 50 ns stays above 3.5
+   at every corner, so the wiring was left as drawn.
+
+Shifter bench on a run cut short
+   The ls bench printed its delays from a transient that stopped before its
+   end: with a stand-in whose run stops at 400 ns, t_rise_ns read 24.08. The
+   bench now checks that the run reached 500 ns and prints every figure as
+   failed otherwise (tests/test_ls_bench.py).
+
+Detector stack's inner nodes during the VDDH ramp
+   With VDDL absent and VDDH ramped over 1 us, the stack's inner nodes swing
+   to -5.5 to -6.5 V at every corner, on the schematic and the extracted cell
+   alike: the kit's quasi-static charge model of a 30 um channel on a nearly
+   floating node (a three-device deck shows the same). The swing shrinks with
+   slower ramps (-0.7 V over 10 us). It recharges partly from absent after
+   the ramp and deepens absent's dip, so the absent_high row errs low. At fs,
+   -40 C the extracted detector bench stopped with 'timestep too small'; a
+   5 ns step limit made every run pass (14 corners, VDDL 1.08 and 1.32 V,
+   schematic and extracted).
+
+Detector's metal below the minimum area
+   On the 0.3 um wide stack the generator's Metal1 on each diffusion stripe
+   is 0.26 x 0.16 um, and the first drawing failed M1.d on the seven inner
+   stripes (kit DRC). Those stripes now carry 0.6 um of Metal1, and every via
+   has its end cap.
+
+Supply levels in a control block
+   ``{vddl}`` in a ``.control`` ``let`` is not substituted: ngspice read it as
+   the vector v(vddl), and the detector bench's rise time failed. The bench
+   reads both levels from its waveforms.
+
+Detector's release time
+   The detector note below gives 2 to 4 us for absent to rise once VDDL
+   falls with VDDH up. On the detector alone into its bench load (four clamp
+   gates and 20 fF) it takes 3.4 to 8.1 us to reach half of VDDH over the
+   corners (detector bench, extracted, t_absent_us). Without the MIM, absent
+   stays near 10 mV for about 2 us after the VDDH ramp and every figure of
+   the bench prints failed, so the absent_high row catches a missing MIM.
+
 Level shifters, detector and precharge
 --------------------------------------
 
@@ -349,14 +476,20 @@ Crossings of the ranges
 
 ``make crossings`` runs each block's shortest bench at the crossings of the
 specification's ranges that no locked corner pairs: loop (amplifier and bias
-bank, with 20 mismatch samples), ls (shifters, VDDL detector and the
-precharge switch's step) and wake (the whole circuit, sequencer acting, in
-co-simulation). The corners are in ``signoff/crossings/rld_crossings.toml``:
-slow and cold (as ss_cold), fast and hot at 2.97 V and VDDL 1.08 V, slow
-transistors with fast passives and fast transistors with slow passives, sf
-and fs at -40 and 85 C, and VDDH 3.63 V with VDDL 1.08 V at ss and sf, cold.
-The last run, on the extracted core, met every row at every crossing; no
-block stopped working, so none was mended and no crossing became a row.
+bank, with 20 mismatch samples) and wake (the whole circuit, sequencer acting,
+in co-simulation) from ``signoff/rld.toml``, and each drawn leaf's own bench
+from its configuration: bias, ls (shifter, VDDL detector and the precharge
+switch's step), pre and vddl_detect. The corners are in
+``signoff/crossings/corners.toml``, which ``scripts/crossings.sh`` adds to a
+copy of each configuration: slow and cold (as ss_cold), fast and hot at
+2.97 V and VDDL 1.08 V, slow transistors with fast passives and fast
+transistors with slow passives, sf and fs at -40 and 85 C, and VDDH 3.63 V
+with VDDL 1.08 V at ss and sf, cold. The last run, with every analog leaf
+extracted, met every row at every crossing; no block stopped working, so none
+was mended and no crossing became a row. In its first pass the bias bank's
+disabled current at the two cold ss crossings (about 56 fA) read as a figure
+that seems to lack its unit's prefix, and those two runs failed; the bench now
+lists that figure as printed in nA, and its rerun met both bias rows.
 
 .. list-table::
    :header-rows: 1
@@ -365,86 +498,134 @@ block stopped working, so none was mended and no crossing became a row.
      - pm fast / lp (deg)
      - Rz gm5 fast / lp
      - Rz gm5 lp, 20 samples
-     - ls delay, split (ns)
      - wake (ns)
      - hold (mV)
    * - ss, -40 C, 2.97 V, 1.08 V
-     - 65.0 / 69.1
-     - 1.048 / 1.086
-     - 1.00 to 1.18
-     - 6.77 / 5.46
-     - 579
+     - 65.1 / 69.2
+     - 1.049 / 1.085
+     - 1.00 to 1.19
+     - 600
      - 6.3
    * - ff, 85 C, 2.97 V, 1.08 V
-     - 60.7 / 65.3
-     - 0.968 / 0.929
-     - 0.87 to 0.99
-     - 8.37 / 6.68
-     - 596
+     - 60.7 / 65.4
+     - 0.968 / 0.927
+     - 0.87 to 1.00
+     - 600
      - 6.3
    * - ss, bcs passives, -40 C
-     - 60.3 / 64.7
-     - 1.058 / 1.096
-     - 1.01 to 1.19
-     - 6.75 / 5.45
-     - 579
+     - 60.3 / 64.8
+     - 1.059 / 1.096
+     - 1.01 to 1.20
+     - 600
      - 6.3
    * - ff, wcs passives, 85 C, 3.63 V
-     - 65.9 / 69.8
-     - 0.967 / 0.923
+     - 66.0 / 69.9
+     - 0.966 / 0.921
      - 0.86 to 0.99
-     - 6.55 / 6.55
-     - 620
+     - 621
      - 7.3
    * - sf, -40 C
-     - 62.7 / 66.8
-     - 1.053 / 1.084
-     - 1.00 to 1.18
-     - 5.44 / 4.91
+     - 62.7 / 67.4
+     - 1.054 / 1.083
+     - 1.00 to 1.19
      - 606
      - 7.1
    * - sf, 85 C
-     - 63.2 / 67.8
-     - 0.975 / 0.943
+     - 63.3 / 67.8
+     - 0.976 / 0.942
      - 0.88 to 1.01
-     - 7.99 / 7.19
      - 613
      - 7.0
    * - fs, -40 C
-     - 63.4 / 67.2
-     - 1.047 / 1.067
-     - 0.98 to 1.16
-     - 5.30 / 4.76
-     - 609
+     - 63.5 / 67.3
+     - 1.048 / 1.066
+     - 0.98 to 1.17
+     - 610
      - 7.0
    * - fs, 85 C
-     - 64.1 / 68.2
-     - 0.972 / 0.932
+     - 64.1 / 68.3
+     - 0.972 / 0.930
      - 0.87 to 1.00
-     - 7.78 / 6.96
-     - 619
-     - 7.0
+     - 618
+     - 6.9
    * - ss, -40 C, 3.63 V, 1.08 V
-     - 65.5 / 69.2
-     - 1.053 / 1.087
-     - 1.00 to 1.18
-     - 5.46 / 5.46
-     - 614
+     - 65.6 / 69.3
+     - 1.054 / 1.087
+     - 1.00 to 1.19
+     - 615
      - 7.8
    * - sf, -40 C, 3.63 V, 1.08 V
-     - 62.9 / 66.8
-     - 1.055 / 1.084
-     - 1.00 to 1.18
-     - 5.07 / 5.07
-     - 609
+     - 62.9 / 66.9
+     - 1.056 / 1.084
+     - 1.00 to 1.19
+     - 610
      - 7.7
 
-The precharge error at PRE's end was 0.006 to 0.020 mV at every crossing.
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - bank error (%)
+     - ls delay / split (ns)
+     - pre Ron (ohm), step (mV)
+     - detector current (nA), absent high (V)
+   * - ss, -40 C, 2.97 V, 1.08 V
+     - 3.55
+     - 9.47 / 7.60
+     - 190, 4.34
+     - 33.4, 2.30
+   * - ff, 85 C, 2.97 V, 1.08 V
+     - 4.05
+     - 11.45 / 9.12
+     - 169, 5.01
+     - 29.6, 2.16
+   * - ss, bcs passives, -40 C
+     - 3.55
+     - 9.46 / 7.59
+     - 190, 4.34
+     - 33.4, 2.24
+   * - ff, wcs passives, 85 C, 3.63 V
+     - 5.68
+     - 8.92 / 8.92
+     - 114, 7.51
+     - 63.2, 2.69
+   * - sf, -40 C
+     - 4.86
+     - 7.46 / 6.73
+     - 107, 5.69
+     - 63.5, 2.46
+   * - sf, 85 C
+     - 4.33
+     - 10.99 / 9.87
+     - 159, 5.47
+     - 43.0, 2.44
+   * - fs, -40 C
+     - 5.10
+     - 7.36 / 6.59
+     - 100, 6.30
+     - 57.3, 2.48
+   * - fs, 85 C
+     - 4.51
+     - 10.82 / 9.68
+     - 153, 6.06
+     - 38.9, 2.47
+   * - ss, -40 C, 3.63 V, 1.08 V
+     - 5.45
+     - 7.60 / 7.60
+     - 95, 6.73
+     - 79.1, 2.76
+   * - sf, -40 C, 3.63 V, 1.08 V
+     - 5.84
+     - 6.93 / 6.93
+     - 86, 6.90
+     - 90.7, 2.68
+
+The precharge error at PRE's end was 0.004 to 0.014 mV at every crossing.
 The split column is the shifter's delay at VDDH 3.63 V with that crossing's
-VDDL. The first run, with W9 = 210 um, also met every row, but the
-low-power Rz gm5 of one mismatch sample reached 1.22 to 1.23 at three cold
-crossings, close to the band's 1.25; W9 was then widened to 220 um (see
-Replica ratio).
+VDDL, and the detector's current is the larger of VDDL 1.08 and 1.32 V. In
+the 20 mismatch samples the low-power Rz gm5 reached 1.20 at the slow cold
+crossing with fast passives, against the band's 1.25. The crossing runs took
+13.4 minutes on 8 cores (57 minutes of CPU).
 
 Simulation
 ----------

@@ -2,11 +2,14 @@ Design review
 =============
 
 The plan was reviewed before any design work, again after the first cut was
-planned, and once more after the first cut was built. Each finding below gives
-the case that fails, its severity, the fix taken (or the reason for none), and
-the test or run that covers it. Rows R1 to R8 come from the first round, rows
-C1 to C4 from the second, rows D1 to D10 from the third. The bench and row
-names are those of ``signoff/rld.toml``.
+planned, once more after the first cut was built, and again before every
+analog leaf was drawn. Each finding below gives the case that fails, its
+severity, the fix taken (or the reason for none), and the test or run that
+covers it. Rows R1 to R8 come from the first round, rows C1 to C4 from the
+second, rows D1 to D10 from the third, and rows E2, E7 and E8 from the
+fourth, whose other rows (E1, E3 to E6) concern the VDDH detector and the
+sequencer's idle clock, not built yet. The bench and row names are those of
+``signoff/rld.toml`` unless a leaf's own configuration is named.
 
 .. list-table::
    :header-rows: 1
@@ -215,4 +218,30 @@ names are those of ``signoff/rld.toml``.
        fitted at the edge's final level. Three recorded attempts are in the
        design notes.
      - Row model_settle at every corner (1.4 to 2.0% worst of the edges).
-
+   * - E2
+     - The planted precharge slip patched only the switch's schematic. Once
+       the switch has a layout key, function_tt simulates the unpatched
+       extracted switch (or the extraction no longer matches and the run is
+       void), and the fault escapes.
+     - serious
+     - The slip is made in ``layout/rld_pre.tcl`` as well: the PMOS gates
+       drop to a track of on, joined to the NMOS gate's track, in the same
+       change that gave the switch its layout key. LVS of the slipped copy
+       matches.
+     - fault_precharge_gate against function_tt on the extracted switch
+       (frame at tt: the line followed vin to 1.6 V while off).
+   * - E7
+     - The shifter's bench instantiates the VDDL detector and the precharge
+       switch; a shifter configuration that lists only rld_ls leaves them
+       undefined and its row's run void.
+     - minor
+     - ``signoff/rld_ls.toml`` lists rld_ls, rld_vddl_detect and rld_pre,
+       each with its layout, so its bench runs all three extracted.
+     - Rows ls_delay and ls_split_supply of ``signoff/rld_ls.toml``.
+   * - E8
+     - The CI budget counted six configurations where the step gives seven.
+     - minor
+     - CI's time is measured on a clean clone with every configuration, and
+       each configuration's time is given.
+     - CI time in the design notes (six configurations now; the VDDH
+       detector's comes with it).
