@@ -356,16 +356,18 @@ Settling decided by one lobe of the ringing
       on the rising edge (scratch scans of I2 against the transistors'
       steps).
    3. The open loop fitted at both ends of the input range (0.8 and 1.6 V)
-      and interpolated on vin, so each edge rings with the loop of its final
-      level: the margin at 1.6 V is about 0.8 deg below that at 1.2 V, which
-      is what the lobe needed. I2 is bisected per edge on that edge's
-      overshoot. Worst-edge errors are now 1.5% (tt), 1.4% (ss_cold), 2.0%
-      (ss_hot) and 1.7% (ff_hot) in fast mode, and 0.7 to 2.2% in low-power
-      mode. The fitted I2 is 243 to 309 uA in fast mode and 22 to 34 uA in
-      low-power mode, near M6's currents of about 250 and 31 uA. Each rising
-      edge reads 10 to 27% more than its falling edge in fast mode and about
-      45% more in low-power mode, so a single I2 for both edges would not
-      serve.
+      and interpolated on vin, so each edge rings with the loop of its
+      final level: the margin at 1.6 V is about 0.8 deg below that at
+      1.2 V, which is what the lobe needed. I2 is bisected per edge on that
+      edge's overshoot. Worst-edge errors were 1.5% (tt), 1.4% (ss_cold),
+      2.0% (ss_hot) and 1.7% (ff_hot) in fast mode, and 0.7 to 2.2% in
+      low-power mode, with only the core drawn; with every analog leaf
+      extracted they are 1.4%, 1.2%, 1.9% and 1.6% in fast mode and 0.7 to
+      2.2% in low-power mode (CI run of commit a2fb196). The fitted I2 is
+      243 to 309 uA in fast mode and 22 to 34 uA in low-power mode, near
+      M6's currents of about 250 and 31 uA. Each rising edge reads 10 to
+      27% more than its falling edge in fast mode and about 45% more in
+      low-power mode, so a single I2 for both edges would not serve.
 
    The slew rates and I2 are read from the same transistor step that the
    model is then compared with. The settling time itself is not fitted: the
@@ -437,8 +439,9 @@ Records on the model
    power-down between frames. It checks the fast wake against 1.5 us, the
    line against vin at every rise of ready and after every level step, ready
    falling after a mode change, and the supply current after en falls. The
-   run on the committed parameters, with the level-list top as it now
-   stands, gave:
+   run on the parameters refitted to the driver with every analog leaf
+   extracted (commit a2fb196, ``make model_records``, 22.5 minutes of one
+   core) gave:
 
    .. list-table::
       :header-rows: 1
@@ -448,20 +451,20 @@ Records on the model
         - Worst step, low-power (limit 2500 ns)
         - Frames: worst wake fast / low-power, worst line error at ready, failures
       * - tt
-        - 130.7 ns (0.8 to 1.6 V)
-        - 697.1 ns (0.8 to 1.6 V)
+        - 134.9 ns (0.8 to 1.6 V)
+        - 726.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.18 mV, 0
       * - ss_cold
-        - 128.9 ns (0.8 to 1.6 V)
-        - 723.1 ns (0.8 to 1.6 V)
+        - 132.1 ns (0.8 to 1.6 V)
+        - 748.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.16 mV, 0
       * - ss_hot
-        - 148.3 ns (0.8 to 1.6 V)
-        - 809.1 ns (0.8 to 1.6 V)
+        - 150.9 ns (0.8 to 1.6 V)
+        - 832.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.18 mV, 0
       * - ff_hot
-        - 132.5 ns (0.8 to 1.6 V)
-        - 669.1 ns (0.8 to 1.6 V)
+        - 137.3 ns (0.8 to 1.6 V)
+        - 701.1 ns (0.8 to 1.6 V)
         - 901 / 3201 ns, 0.20 mV, 0
 
    No step missed its limit and no frame failed. The largest step is the

@@ -26,7 +26,7 @@ printf '%s\n' "$@" | xargs -P "${JOBS:-4}" -n 1 sh "$0" "$config" --one
 
 # Print one table of every row
 echo
-echo "Results at tt (signoff sim): the amplifier core extracted, the other leaf cells as schematics"
+echo "Results at tt (signoff sim): every analog leaf extracted by Magic (the table labels the whole-circuit rows \"on the schematic\"), the sequencer as logic or as the kit's transistors"
 first=yes
 for bench in "$@"; do
   table=build/signoff/$name.sim.$bench/spec/table.md
