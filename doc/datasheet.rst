@@ -7,9 +7,8 @@ a power-down state between frames, and a wake-up sequencer on VDDL that is
 clocked at 20 MHz. You enable it with en and choose its speed with mode; it
 raises ready when the line is within 1 mV of its final value.
 
-Every analog figure below comes from transistors: the amplifier core as its
-extracted layout, the other analog cells as schematics with estimated wire
-loads. The model's rows compare the real-number model with those transistors,
+Every analog figure below comes from transistors: every analog cell as its
+extracted layout, with estimated wire loads between the cells. The model's rows compare the real-number model with those transistors,
 and the sequencer's rows come from logic simulation and the stock flow's
 routed layout. The column "tt" is the typical corner; "worst" is the worst of the
 four corners of the sign-off run (tt; ss_cold: 2.97 V, 1.08 V, -40 C;
@@ -109,15 +108,14 @@ Performance
 -----------
 
 The figures come from the sign-off run that CI made on a fresh clone of
-commit 4b98cdc (``signoff run signoff/rld.toml`` and ``signoff run
-signoff/rld_amp.toml``), except the tt power-down figures, which come from
-``make`` (all benches at tt) on commit 1300806, whose circuits and measures
-are those of 4b98cdc. Limits are the
-specification's, except the rows it does not name (Rz times gm5, the line's
-hold and precharge error, the level shifter, the current with VDDL absent),
-which are the project's own. "Extracted" marks a bench that simulates the
-amplifier core's extracted layout; the level-shifter bench holds no
-amplifier and runs schematics only.
+commit a2fb196 (``signoff run`` of ``signoff/rld.toml`` and of each drawn
+leaf's configuration), except the tt power-down figure, which comes from
+``make`` (all whole-circuit benches at tt) on a later commit with the same
+circuits and measures. Limits are the specification's, except the rows it
+does not name (Rz times gm5, the line's hold and precharge error, the
+current with VDDL absent, and each leaf's own rows), which are the
+project's own. "Extracted" marks a bench that simulates the extracted
+layouts of the analog cells it holds.
 
 .. list-table::
    :header-rows: 1
@@ -130,38 +128,38 @@ amplifier and runs schematics only.
      - Source
    * - Settling, fast, 0.8 to 1.6 V step to 1 mV
      - at most 400 ns
-     - 132.9 ns
-     - 151.1 ns (ss_hot)
+     - 137.0 ns
+     - 153.8 ns (ss_hot)
      - settle_fast
      - extracted
    * - Settling, fast, 1.6 to 0.8 V step to 1 mV
      - at most 400 ns
-     - 103.1 ns
-     - 123.3 ns (ss_hot)
+     - 106.6 ns
+     - 125.9 ns (ss_hot)
      - settle_fast
      - extracted
    * - Settling, low-power, 0.8 to 1.6 V step to 1 mV
      - at most 2500 ns
-     - 693.5 ns
-     - 810.0 ns (ss_hot)
+     - 722.5 ns
+     - 833.1 ns (ss_hot)
      - settle_lp
      - extracted
    * - Settling, low-power, 1.6 to 0.8 V step to 1 mV
      - at most 2500 ns
-     - 613.5 ns
-     - 652.4 ns (ss_hot)
+     - 635.9 ns
+     - 672.6 ns (ss_hot)
      - settle_lp
      - extracted
    * - Phase margin, fast, open loop into 10 pF
      - at least 55 deg
-     - 63.6 deg
-     - 61.3 deg (ff_hot)
+     - 63.7 deg
+     - 61.4 deg (ff_hot)
      - loop
      - extracted
    * - Phase margin, low-power
      - at least 55 deg
-     - 67.8 deg
-     - 65.6 deg (ff_hot)
+     - 67.9 deg
+     - 65.7 deg (ff_hot)
      - loop
      - extracted
    * - Phase margin, fast, the core alone with bias from the bench
@@ -172,44 +170,44 @@ amplifier and runs schematics only.
      - extracted
    * - Rz times gm5, fast / low-power
      - 0.8 to 1.25
-     - 1.009 / 0.996
-     - 1.048 / 1.086 (ss_cold), 0.977 / 0.932 (ff_hot)
+     - 1.010 / 0.995
+     - 1.049 / 1.085 (ss_cold), 0.977 / 0.930 (ff_hot)
      - loop
      - extracted
    * - Rz times gm5, 20 mismatch samples, fast / low-power
      - 0.8 to 1.25
-     - 0.961 to 1.028 / 0.926 to 1.074
+     - 0.979 to 1.031 / 0.923 to 1.082
      - tt only
      - loop
      - extracted
    * - Open-loop gain, fast / low-power
      - at least 70 dB (stretch)
-     - 80.3 / 83.3 dB
-     - 79.7 / 83.1 dB (ff_hot)
+     - 80.3 / 83.4 dB
+     - 79.8 / 83.2 dB (ff_hot)
      - loop
      - extracted
    * - PSRR from VDDH at 100 kHz, fast
      - at least 40 dB (stretch)
-     - 105.6 dB
-     - 100.3 dB (ss_hot)
+     - 106.4 dB
+     - 100.4 dB (ss_hot)
      - psrr
      - extracted
    * - Wake-up, en to vout within 1 mV, fast
      - at most 1500 ns
-     - 612.1 ns
-     - 616.9 ns (ff_hot)
+     - 611.9 ns
+     - 617.1 ns (ff_hot)
      - wake
      - extracted
    * - Line movement from en until the precharge starts
      - at most 20 mV
-     - 7.03 mV
-     - 7.33 mV (ff_hot)
+     - 7.02 mV
+     - 7.28 mV (ff_hot)
      - wake
      - extracted
    * - Line against vin as the precharge ends
      - at most 5 mV
-     - 0.011 mV
-     - 0.031 mV (ss_hot)
+     - 0.006 mV
+     - 0.023 mV (ss_hot)
      - wake
      - extracted
    * - Charge drawn from vin, wake from 0 V to 1.6 V
@@ -220,46 +218,82 @@ amplifier and runs schematics only.
      - extracted
    * - Input offset, mean +/- 3 sigma, 40 samples
      - within +/- 15 mV
-     - -5.6 to +7.0 mV
+     - -5.1 to +7.0 mV
      - tt only
      - offset
      - extracted
    * - Power, fast mode, both supplies
      - at most 1.7 mW
-     - 1.217 mW
+     - 1.170 mW
      - tt only
      - power
      - extracted
    * - Power-down current, both supplies, clock running
      - at most 1 uA
      - 0.26 uA (make)
-     - 0.849 uA (ff_hot)
+     - 0.848 uA (ff_hot)
      - pd
      - extracted
    * - Power-down current at VDDL 1.08 V
      - at most 1 uA
      - 
-     - 0.701 uA (ff_hot)
+     - 0.700 uA (ff_hot)
      - pd
      - extracted
    * - VDDH current with VDDL absent
      - at most 1 uA
-     - 0.025 uA
-     - 0.035 uA (ff_hot)
+     - 0.026 uA
+     - 0.036 uA (ff_hot)
      - powerup
      - extracted
-   * - Level-shifter delay, either edge
+   * - Level-shifter delay, either edge (rld_ls.toml)
      - at most 50 ns
-     - 6.66 ns
-     - 9.96 ns (ss_hot)
+     - 9.22 ns
+     - 13.96 ns (ss_hot)
      - ls
-     - schematic
-   * - Level-shifter delay, VDDH 3.63 V, VDDL 1.08 V
+     - extracted
+   * - Level-shifter delay, VDDH 3.63 V, VDDL 1.08 V (rld_ls.toml)
      - at most 50 ns
      - 
-     - 5.46 ns (ss_cold)
+     - 7.60 ns (ss_cold)
      - ls
-     - schematic
+     - extracted
+   * - Bias bank, worst load current against its design value (rld_bias.toml)
+     - at most 10%
+     - 4.6%
+     - 5.7% (ff_hot)
+     - bias
+     - extracted
+   * - Bias bank and its loads, VDDH current while disabled (rld_bias.toml)
+     - at most 10 nA
+     - 0.003 nA
+     - 0.48 nA (ff_hot)
+     - bias
+     - extracted
+   * - Precharge switch, highest on-resistance over vin 0.8 to 1.6 V (rld_pre.toml)
+     - at most 300 ohm
+     - 131 ohm
+     - 253 ohm (ss_hot)
+     - pre
+     - extracted
+   * - Precharge switch, step on the 10 pF line as it opens (rld_pre.toml)
+     - at most 10 mV
+     - 5.86 mV
+     - 7.51 mV (ff_hot)
+     - pre
+     - extracted
+   * - VDDL detector, VDDH current with VDDL at 1.08 or 1.32 V (rld_vddl_detect.toml)
+     - at most 100 nA
+     - 48.2 nA
+     - 63.2 nA (ff_hot, VDDL 1.08 V)
+     - vddl_detect
+     - extracted
+   * - VDDL detector, absent with VDDL absent (rld_vddl_detect.toml)
+     - at least 1.1 V
+     - 2.46 V
+     - 2.28 V (ss_hot)
+     - vddl_detect
+     - extracted
    * - Failed checkpoints of the whole frame
      - 0
      - 0
@@ -268,8 +302,8 @@ amplifier and runs schematics only.
      - extracted
    * - Model's fast-mode settling time against the transistors', worse edge
      - at most 15%
-     - 1.5%
-     - 2.0% (ss_hot)
+     - 1.4%
+     - 1.9% (ss_hot)
      - model
      - model against extracted
    * - Model's low-power settling time against the transistors', worse edge
@@ -280,8 +314,8 @@ amplifier and runs schematics only.
      - model against extracted
    * - Phase margin of the model's fitted open loop, fast / low-power
      - at least 55 deg
-     - 62.5 / 67.1 deg
-     - 60.4 / 65.0 deg (ff_hot)
+     - 62.5 / 67.2 deg
+     - 60.4 / 65.1 deg (ff_hot)
      - model
      - model fitted to extracted
    * - Sequencer bench failures, RTL and netlist with the model
@@ -400,23 +434,27 @@ Power-down
 Power-up
    VDDH may come up before VDDL. While VDDL is absent, a shared detector
    clamps every level shifter to its off state, so the amplifier stays off
-   and both switches open (powerup bench, VDDH current with VDDL at 0). Do
-   not drive vin above VDDH while VDDH ramps: the precharge switch's PMOS
-   body diode would tie vin to VDDH.
+   and both switches open (powerup bench, VDDH current with VDDL at 0). When
+   VDDL falls with VDDH up, the detector's output takes 4.6 to 8.4 us to
+   reach half of VDDH (detector bench), so power the driver down (en low)
+   before VDDL is removed. Do not drive vin above VDDH while VDDH ramps:
+   the precharge switch's PMOS body diode would tie vin to VDDH.
 
 Precharge switch
-   The switch's on-resistance is 86 to 255 ohm over vin = 0.8 to 1.6 V across
-   corners, and it leaves a step of -5.1 to +1.9 mV on the line when it
-   opens (scratch runs of the switch alone). The amplifier removes the step
-   during SETTLE.
+   The switch's on-resistance is 85 to 253 ohm over vin = 0.8 to 1.6 V across
+   corners, and it leaves a step of -7.5 to +0.2 mV on the line when it
+   opens, largest at vin = 0.8 V (pre bench on the extracted switch, driven
+   as a level shifter drives it). The amplifier removes the step during
+   SETTLE.
 
 How the figures were made
 -------------------------
 
 Every figure in the performance table comes from the sign-off run named
-above it. The amplifier core (rld_amp) is simulated as its extracted layout
-in every bench; the bias bank, level shifters, VDDL detector and precharge
-switch as schematics, and the sequencer as follows.
+above it. Every analog cell (the amplifier core, bias bank, level shifters,
+VDDL detector and precharge switch) is simulated as its extracted layout in
+every bench that holds it, with the estimated wire loads of the top level
+between the cells, and the sequencer as follows.
 
 .. list-table::
    :header-rows: 1
@@ -432,9 +470,10 @@ switch as schematics, and the sequencer as follows.
      - the kit's transistor netlists of the standard cells
      - pd and power at their rows' corners (ff_hot, tt); powerup at every
        corner
-   * - loop, psrr, offset, ls, core
+   * - loop, psrr, offset, core, and the leaves' own benches bias, ls, pre
+       and vddl_detect
      - not in the bench
-     - loop, psrr, ls and core at every corner; offset at tt
+     - every corner; offset at tt
    * - model
      - not in the bench (the model's own fit and step)
      - every corner
@@ -450,17 +489,66 @@ switch as schematics, and the sequencer as follows.
 The frame's off_current checkpoint therefore counts the analog cells alone;
 the pd bench gives the whole IP's power-down current, logic included.
 
-The amplifier core is 232 x 53 um (12,186 um2). Its picture below is written
-by ``make layout_png`` from the drawn core.
+Each analog cell is drawn in a Magic Tcl script with the kit's device
+generators. The pictures below are written by ``make layout_png`` from the
+drawn cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Area
+   * - rld_amp
+     - 231.8 x 52.6 um
+     - 12,186 um2
+   * - rld_bias
+     - 120.8 x 21.5 um
+     - 2,597 um2
+   * - rld_ls (placed four times)
+     - 19.1 x 12.3 um
+     - 235 um2
+   * - rld_pre
+     - 9.5 x 24.2 um
+     - 231 um2
+   * - rld_vddl_detect
+     - 261.9 x 17.1 um
+     - 4,478 um2
 
 .. image:: rld_amp_layout.png
    :alt: Layout of the amplifier core: devices left, the four Cc units right
+
+The amplifier core: pair and mirror common-centroid, M5, the replica and
+the nulling device side by side, Cc as four MIM units on the right.
+
+.. image:: rld_bias_layout.png
+   :alt: Layout of the bias bank: one row of mirror units, switches and the vbp diode right
+
+The bias bank: its 17 mirror units in one row between dummies, the
+switches and the vbp diode on the right.
+
+.. image:: rld_ls_layout.png
+   :alt: Layout of the level shifter
+
+The level shifter: input pair and cross-coupled pair mirrored about one
+axis, the 1.2 V inverter in its own well at the lower left.
+
+.. image:: rld_pre_layout.png
+   :alt: Layout of the precharge switch: PMOS above, NMOS below
+
+The precharge switch: PMOS fingers above, NMOS fingers below.
+
+.. image:: rld_vddl_detect_layout.png
+   :alt: Layout of the VDDL detector: the PMOS stack in one row, the MIM at the right
+
+The VDDL detector: the eight 30 um gates in one row, the pull-down and the
+MIM at the right.
 
 Curves
 ------
 
 The plots below are written by ``make plots`` (``doc/plots.py``), which runs
-the benches named under each with ``signoff sim`` on the extracted core and
+the benches named under each with ``signoff sim`` on the extracted leaves and
 checks the plotted data against each bench's own printed figures.
 
 .. image:: plot_step_fast.png
@@ -492,7 +580,7 @@ within 1 mV of its final value 612 ns after en, before ready.
    :alt: Histogram of the input offset of 40 mismatch samples
 
 Input offset of the 40 fixed-seed mismatch samples (offset at tt): mean
-0.72 mV, sigma 2.11 mV.
+0.97 mV, sigma 2.01 mV.
 
 The real-number model
 ---------------------
@@ -521,7 +609,7 @@ shifters hold every control low, so the model powers down.
 
 Each corner has its own parameters in ``model/params`` (one macro,
 ``RLD_MODEL_PARAMS``), written by ``make model_params`` from the model bench
-on the extracted core. Read a corner's file before the driver, and add the
+on the extracted leaves. Read a corner's file before the driver, and add the
 kit's standard-cell models for the sequencer's clock gate and buffers:
 
 .. code-block:: sh
@@ -533,7 +621,7 @@ kit's standard-cell models for the sequencer's clock gate and buffers:
 
 Without a parameter file the model takes the typical corner's fit.
 
-The model agrees with the transistors' fast-mode settling time within 2.0%
+The model agrees with the transistors' fast-mode settling time within 1.9%
 at every corner, and within 2.2% in low-power mode (model bench). Note what
 it leaves out:
 

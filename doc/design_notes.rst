@@ -244,8 +244,9 @@ Supply levels in a control block
 Detector's release time
    The detector note below gives 2 to 4 us for absent to rise once VDDL
    falls with VDDH up. On the detector alone into its bench load (four clamp
-   gates and 20 fF) it takes 3.4 to 8.1 us to reach half of VDDH over the
-   corners (detector bench, extracted, t_absent_us). Without the MIM, absent
+   gates and 20 fF) it takes 4.6 to 8.4 us to reach half of VDDH over the
+   corners and both VDDL levels (detector bench, extracted, t_absent_us, CI
+   run of a2fb196). Without the MIM, absent
    stays near 10 mV for about 2 us after the VDDH ramp and every figure of
    the bench prints failed, so the absent_high row catches a missing MIM.
 
@@ -661,7 +662,7 @@ Sign-off over the time aim
    off_current checkpoint no longer sees the logic's current, which the pd
    bench carries.
 
-Time of each bench
+Time of each bench, core drawn
    The sign-off's report gives each check's time, not each run's. The
    figures below are therefore two measurements. Before: the wall time of
    each ngspice run in a sign-off of the previous design (transistor-level
@@ -731,6 +732,69 @@ Time of each bench
    faults 248 s for signoff/rld.toml. On commit 2a1962e it took 17.5 minutes
    (77 minutes of CPU), and on 4b98cdc 17 minutes (78 minutes of CPU), with
    the same figures.
+
+Time of each bench, every leaf drawn
+   With every analog leaf extracted, the figures below are the wall time of
+   each ngspice run in the CI run of commit a2fb196, from its run folders'
+   file times. signoff ran eight single-thread runs at a time on 8 cores,
+   and one more single-thread job (the records on the model) shared the
+   machine for most of it, so each figure is an upper bound of that run's
+   CPU time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt / ss_cold / ss_hot / ff_hot (s)
+      * - frame
+        - 332 / 321 / 308 / 333
+      * - settle_lp
+        - 274 / 270 / 263 / 277
+      * - settle_fast
+        - 87 / 86 / 84 / 96
+      * - wake
+        - 70 / 69 / 65 / 68
+      * - pd (ff_hot, VDDL 1.32 and 1.08 V)
+        - 454 and 373
+      * - power (tt)
+        - 442
+      * - powerup
+        - 108 / 177 / 99 / 100
+      * - loop (20 mismatch samples at tt besides)
+        - 14 / 11 / 12 / 9, samples 228 in all
+      * - psrr
+        - 1 / 1 / 1 / 2
+      * - offset (40 samples, tt)
+        - 87 in all
+      * - model
+        - 170 / 165 / 159 / 156
+      * - core (rld_amp.toml)
+        - 2 / 1 / 2 / 1
+      * - bias (rld_bias.toml)
+        - 6 / 6 / 7 / 5
+      * - ls (rld_ls.toml; and 3 s at VDDH 3.63 V, ss_cold)
+        - 4 / 2 / 3 / 4
+      * - pre (rld_pre.toml)
+        - 5 / 4 / 4 / 6
+      * - vddl_detect (rld_vddl_detect.toml, VDDL 1.08 / 1.32 V)
+        - 2, 2 / 2, 5 / 3, 2 / 4, 2
+
+   The whole-circuit benches ran 20 to 55% longer than with only the core
+   drawn (frame at tt 332 s against 214 s of CPU alone): the extracted
+   leaves add their devices finger by finger and their wiring
+   capacitance.
+
+   The whole of CI on a fresh clone of a2fb196 (``bash .ci/run``, empty
+   HOME) took 26.8 minutes on 8 cores and 110 minutes of CPU, against 17
+   minutes before the leaves were drawn. From its logs' file times: build and
+   measurement tests about 227 s; ``signoff/rld.toml`` about 1,335 s (rows
+   997 s, faults 328 s, the precharge fault's frame at tt alone about 330 s);
+   ``rld_amp.toml`` 14 s, ``rld_bias.toml`` 9 s, ``rld_ls.toml`` 7 s,
+   ``rld_pre.toml`` 7 s and ``rld_vddl_detect.toml`` 7 s. The run folders'
+   start times showed the two pd runs and power starting last, after
+   settle_fast and settle_lp, which the configuration listed first: the
+   second pd run began at 620 s and set the rows' end at 993 s. The benches
+   of ``signoff/rld.toml`` are now listed longest first.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

@@ -135,13 +135,20 @@ def read_wave(path):
     return dict(zip(names, columns))
 
 
-def core_view(path):
+ANALOG_LEAVES = ("rld_amp", "rld_bias", "rld_ls", "rld_pre", "rld_vddl_detect")
+
+
+def cells_view(path):
     lines = read_text(path).splitlines()
-    if "* rld_amp, extracted by Magic" in lines:
-        return "extracted core"
-    if "* rld_amp" in lines:
+    extracted = [cell for cell in ANALOG_LEAVES if f"* {cell}, extracted by Magic" in lines]
+    schematic = [cell for cell in ANALOG_LEAVES if f"* {cell}" in lines]
+    if not extracted and not schematic:
+        raise PlotError(f"{path}: no analog leaf")
+    if not schematic:
+        return "analog leaves extracted"
+    if not extracted:
         return "schematic"
-    raise PlotError(f"{path}: no rld_amp")
+    return "extracted " + ", ".join(extracted) + "; schematic " + ", ".join(schematic)
 
 
 def offset_samples(folder, count):
@@ -251,7 +258,7 @@ def plot_step(plt, bench, corners, mode, name):
     curves = []
     for corner, colour in zip(corners, ("C0", "C3")):
         folder = run_dir(bench, corner)
-        views.add(core_view(folder / "cells.spice"))
+        views.add(cells_view(folder / "cells.spice"))
         wave = read_wave(folder / f"{bench}_wave.txt")
         t, source, vout = wave["time"], wave["v(src)"], wave["v(vout)"]
         for column, (edge, rising, key, _), window in zip(range(2), edges, FINAL_WINDOWS[bench]):
@@ -296,7 +303,7 @@ def plot_step(plt, bench, corners, mode, name):
 
 def plot_loop(plt):
     folder = run_dir("loop", "tt")
-    view = core_view(folder / "cells.spice")
+    view = cells_view(folder / "cells.spice")
     wave = read_wave(folder / "loop_wave.txt")
     frequency = wave["frequency"]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(WIDTH, HEIGHT), sharex=True)
@@ -337,7 +344,7 @@ def plot_loop(plt):
 
 def plot_wake(plt):
     folder = run_dir("wake", "tt")
-    view = core_view(folder / "cells.spice")
+    view = cells_view(folder / "cells.spice")
     wave = read_wave(folder / "wake_wave.txt")
     log = folder / "run.log"
     t = wave["time"]
@@ -390,7 +397,7 @@ def plot_wake(plt):
 
 def plot_offset(plt):
     folder = run_folder("offset", "tt")
-    views = {core_view(path) for path in (folder / "spec" / "offset").glob("tt_sample_*/cells.spice")}
+    views = {cells_view(path) for path in (folder / "spec" / "offset").glob("tt_sample_*/cells.spice")}
     if len(views) != 1:
         raise PlotError(f"offset: views {sorted(views)}")
     values = offset_samples(folder, OFFSET_SAMPLES)
@@ -518,12 +525,16 @@ def self_test():
 
     def views():
         cells = folder / "cells.spice"
-        cells.write_text("* The cells of bench loop\n* rld_amp, extracted by Magic\n.subckt rld_amp\n")
-        assert core_view(cells) == "extracted core"
+        cells.write_text("* The cells of bench loop\n* rld_amp, extracted by Magic\n.subckt rld_amp\n"
+                         "* rld_bias, extracted by Magic\n.subckt rld_bias\n")
+        assert cells_view(cells) == "analog leaves extracted"
         cells.write_text("* The cells of bench loop\n* rld_amp\n.subckt rld_amp\n")
-        assert core_view(cells) == "schematic"
-        cells.write_text("* The cells of bench ls\n* rld_ls\n.subckt rld_ls\n")
-        raises(core_view, cells)
+        assert cells_view(cells) == "schematic"
+        cells.write_text("* The cells of bench loop\n* rld_amp, extracted by Magic\n.subckt rld_amp\n"
+                         "* rld_bias\n.subckt rld_bias\n")
+        assert cells_view(cells) == "extracted rld_amp; schematic rld_bias"
+        cells.write_text("* The cells of bench frame\n* sg13g2_buf_1\n.subckt sg13g2_buf_1\n")
+        raises(cells_view, cells)
 
     def offsets():
         base = folder / "offset"
@@ -554,7 +565,7 @@ def self_test():
     for name, test in (("window mean", windows),
                        ("settling", settling), ("loop margin", margins),
                        ("mean and sigma", spread), ("figures", figures),
-                       ("waves", waves), ("core view", views), ("offset samples", offsets),
+                       ("waves", waves), ("cells view", views), ("offset samples", offsets),
                        ("agreement", agreement)):
         check(name, test)
     scratch.cleanup()

@@ -34,70 +34,91 @@ resistance follows 1/gm5 in both modes and at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
-clone of commit 4b98cdc, which ran `signoff run signoff/rld.toml` and `signoff run
-signoff/rld_amp.toml`. The amplifier core (rld_amp) is drawn, and every bench that holds it
-simulates its extracted layout; the bias bank, level shifters, VDDL detector and precharge switch
-are schematics with estimated wire loads. "Extracted" below marks a figure from a bench with the
-extracted core, "schematic" one whose bench holds no amplifier. The frame, settling and wake
-benches run the sequencer as its gate-level netlist in ngspice's co-simulation; pd, power and
-powerup run it as the kit's transistor netlists. "tt" is the typical corner (VDDH 3.3 V, VDDL
-1.2 V, 27 C); the worst figure is taken over tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot
-(2.97 V, 1.08 V, 85 C) and ff_hot (3.63 V, 1.32 V, 85 C), or over the corners that a row names.
-The model's rows compare the real-number model with the transistors (the model bench fits it
-to the extracted core at each corner), and the sequencer's rows come from logic simulation of
-the RTL and the synthesised netlist and from the stock flow's routed layout. The verdicts were
-`SIGNOFF PASS` for both configurations, and `signoff/pending` is empty.
+clone of commit a2fb196, which ran `signoff run` on each of the six configurations in
+`signoff/`: `rld.toml` (the whole driver), `rld_amp.toml` (the amplifier core) and one for
+each other drawn leaf, `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml` and
+`rld_vddl_detect.toml`. Every analog leaf is drawn, and every bench simulates the leaves it
+holds as their extracted layouts ("extracted" below; the sign-off's own table labels the
+whole-circuit rows "on the schematic", while its run folders' netlists read "extracted by
+Magic" for every leaf). The frame, settling and wake benches run the sequencer as its
+gate-level netlist in ngspice's co-simulation; pd, power and powerup run it as the kit's
+transistor netlists. "tt" is the typical corner (VDDH 3.3 V, VDDL 1.2 V, 27 C); the worst
+figure is taken over tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot (2.97 V, 1.08 V, 85 C) and
+ff_hot (3.63 V, 1.32 V, 85 C), or over the corners that a row names. The model's rows compare
+the real-number model with the transistors (the model bench fits it to the extracted circuit
+at each corner), and the sequencer's rows come from logic simulation of the RTL and the
+synthesised netlist and from the stock flow's routed layout. The verdicts were `SIGNOFF PASS`
+for all six configurations. `signoff/pending` lists only what is not built yet: the VDDH
+detector and its planted fault.
 
 | Row | Bench | Limit | tt | Worst, corner | Source | Status |
 |---|---|---|---|---|---|---|
-| settle_fast_rise: fast 0.8 to 1.6 V step to 1 mV | settle_fast | at most 400 ns | 132.9 ns | 151.1 ns, ss_hot | extracted | met |
-| settle_fast_fall: fast 1.6 to 0.8 V step to 1 mV | settle_fast | at most 400 ns | 103.1 ns | 123.3 ns, ss_hot | extracted | met |
-| settle_lp_rise: low-power 0.8 to 1.6 V step to 1 mV | settle_lp | at most 2500 ns | 693.5 ns | 810.0 ns, ss_hot | extracted | met |
-| settle_lp_fall: low-power 1.6 to 0.8 V step to 1 mV | settle_lp | at most 2500 ns | 613.5 ns | 652.4 ns, ss_hot | extracted | met |
-| pm_fast: phase margin, fast, 10 pF | loop | at least 55 deg | 63.6 deg | 61.3 deg, ff_hot | extracted | met |
-| pm_lp: phase margin, low-power, 10 pF | loop | at least 55 deg | 67.8 deg | 65.6 deg, ff_hot | extracted | met |
-| pm_fast of the core alone, bias from the bench (signoff/rld_amp.toml) | core | at least 55 deg | 63.2 deg | 60.9 deg, ff_hot | extracted | met |
-| wake: en to vout within 1 mV, fast | wake | at most 1500 ns | 612.1 ns | 616.9 ns, ff_hot | extracted | met |
-| offset: mean +/- 3 sigma, 40 samples | offset | within +/- 15 mV | -5.6 to +7.0 mV | tt only | extracted | met |
-| power_fast: both supplies, fast | power | at most 1.7 mW | 1.217 mW | tt only | extracted | met |
-| pd_current: both supplies, powered down | pd | at most 1 uA | | 0.849 uA, ff_hot only | extracted | met |
+| settle_fast_rise: fast 0.8 to 1.6 V step to 1 mV | settle_fast | at most 400 ns | 137.0 ns | 153.8 ns, ss_hot | extracted | met |
+| settle_fast_fall: fast 1.6 to 0.8 V step to 1 mV | settle_fast | at most 400 ns | 106.6 ns | 125.9 ns, ss_hot | extracted | met |
+| settle_lp_rise: low-power 0.8 to 1.6 V step to 1 mV | settle_lp | at most 2500 ns | 722.5 ns | 833.1 ns, ss_hot | extracted | met |
+| settle_lp_fall: low-power 1.6 to 0.8 V step to 1 mV | settle_lp | at most 2500 ns | 635.9 ns | 672.6 ns, ss_hot | extracted | met |
+| pm_fast: phase margin, fast, 10 pF | loop | at least 55 deg | 63.7 deg | 61.4 deg, ff_hot | extracted | met |
+| pm_lp: phase margin, low-power, 10 pF | loop | at least 55 deg | 67.9 deg | 65.7 deg, ff_hot | extracted | met |
+| pm_fast of the core alone, bias from the bench (rld_amp.toml) | core | at least 55 deg | 63.2 deg | 60.9 deg, ff_hot | extracted | met |
+| wake: en to vout within 1 mV, fast | wake | at most 1500 ns | 611.9 ns | 617.1 ns, ff_hot | extracted | met |
+| offset: mean +/- 3 sigma, 40 samples | offset | within +/- 15 mV | -5.1 to +7.0 mV | tt only | extracted | met |
+| power_fast: both supplies, fast | power | at most 1.7 mW | 1.170 mW | tt only | extracted | met |
+| pd_current: both supplies, powered down | pd | at most 1 uA | | 0.848 uA, ff_hot only | extracted | met |
 | function_tt: frame checkpoints failed | frame | 0 | 0 | tt only | extracted | met |
 | function: frame checkpoints failed | frame | 0 | 0 | 0 at every corner | extracted | met |
-| gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.7 dB, ff_hot | extracted | met |
-| gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.3 dB | 83.1 dB, ff_hot | extracted | met |
-| psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 105.6 dB | 100.3 dB, ss_hot | extracted | met |
-| model_settle: model's fast settling time against the transistors', worse edge | model | at most 15 % | 1.5 % | 2.0 %, ss_hot | model against extracted | met |
+| gain_fast (stretch): open-loop gain, fast | loop | at least 70 dB | 80.3 dB | 79.8 dB, ff_hot | extracted | met |
+| gain_lp (stretch): open-loop gain, low-power | loop | at least 70 dB | 83.4 dB | 83.2 dB, ff_hot | extracted | met |
+| psrr_fast (stretch): VDDH rejection at 100 kHz | psrr | at least 40 dB | 106.4 dB | 100.4 dB, ss_hot | extracted | met |
+| model_settle: model's fast settling time against the transistors', worse edge | model | at most 15 % | 1.4 % | 1.9 %, ss_hot | model against extracted | met |
 | seq_bench: sequencer bench failures, RTL and netlist with the model | seq_tb | 0 | 0 | no corners | logic | met |
 | seq_reset: outputs unknown after reset, netlist | seq_reset | 0 | 0 | no corners | logic | met |
 | seq_route: routing violations, stock flow | seq_flow | 0 | 0 | no corners | routed layout | met |
 | seq_setup: worst setup slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 8.71 ns | no corners | routed layout | met |
 | seq_hold: worst hold slack, slow and fast, 5% derate | seq_flow | at least 0 ns | 0.138 ns | no corners | routed layout | met |
 | model_pm_fast (own row): fitted model's phase margin, fast | model | at least 55 deg | 62.5 deg | 60.4 deg, ff_hot | model fitted to extracted | met |
-| model_pm_lp (own row): fitted model's phase margin, low-power | model | at least 55 deg | 67.1 deg | 65.0 deg, ff_hot | model fitted to extracted | met |
-| rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.009 | 1.048, ss_cold | extracted | met |
-| rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 0.996 | 0.932, ff_hot | extracted | met |
-| rz_gm5_fast_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.961 to 1.028 | tt only | extracted | met |
-| rz_gm5_lp_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.926 to 1.074 | tt only | extracted | met |
-| wake_hold (own row): line movement from en to PRE | wake | at most 20 mV | 7.03 mV | 7.33 mV, ff_hot | extracted | met |
-| wake_precharge (own row): line against vin as PRE ends | wake | at most 5 mV | 0.011 mV | 0.031 mV, ss_hot | extracted | met |
-| ls_delay (own row): level shifter, either edge | ls | at most 50 ns | 6.66 ns | 9.96 ns, ss_hot | schematic | met |
-| ls_split_supply (own row): VDDH 3.63 V, VDDL 1.08 V | ls | at most 50 ns | | 5.46 ns, ss_cold only | schematic | met |
-| pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.701 uA, ff_hot only | extracted | met |
-| powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.025 uA | 0.035 uA, ff_hot | extracted | met |
+| model_pm_lp (own row): fitted model's phase margin, low-power | model | at least 55 deg | 67.2 deg | 65.1 deg, ff_hot | model fitted to extracted | met |
+| rz_gm5_fast (own row): Rz times gm5, fast | loop | 0.8 to 1.25 | 1.010 | 1.049, ss_cold | extracted | met |
+| rz_gm5_lp (own row): Rz times gm5, low-power | loop | 0.8 to 1.25 | 0.995 | 0.930, ff_hot | extracted | met |
+| rz_gm5_fast_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.979 to 1.031 | tt only | extracted | met |
+| rz_gm5_lp_mismatch (own row): 20 mismatch samples | loop | 0.8 to 1.25 | 0.923 to 1.082 | tt only | extracted | met |
+| wake_hold (own row): line movement from en to PRE | wake | at most 20 mV | 7.02 mV | 7.28 mV, ff_hot | extracted | met |
+| wake_precharge (own row): line against vin as PRE ends | wake | at most 5 mV | 0.006 mV | 0.023 mV, ss_hot | extracted | met |
+| pd_low_vddl (own row): power-down, VDDL 1.08 V | pd | at most 1 uA | | 0.700 uA, ff_hot only | extracted | met |
+| powerup_current (own row): VDDH current, VDDL absent | powerup | at most 1 uA | 0.026 uA | 0.036 uA, ff_hot | extracted | met |
+| bias_error (own row, rld_bias.toml): worst load current against its design value | bias | at most 10 % | 4.6 % | 5.7 %, ff_hot | extracted | met |
+| bias_off_current (own row, rld_bias.toml): bank and loads, disabled | bias | at most 10 nA | 0.003 nA | 0.48 nA, ff_hot | extracted | met |
+| ls_delay (own row, rld_ls.toml): level shifter, either edge | ls | at most 50 ns | 9.22 ns | 13.96 ns, ss_hot | extracted | met |
+| ls_split_supply (own row, rld_ls.toml): VDDH 3.63 V, VDDL 1.08 V | ls | at most 50 ns | | 7.60 ns, ss_cold only | extracted | met |
+| pre_ron (own row, rld_pre.toml): highest on-resistance, vin 0.8 to 1.6 V | pre | at most 300 ohm | 131 ohm | 253 ohm, ss_hot | extracted | met |
+| pre_step (own row, rld_pre.toml): step on the line as the switch opens | pre | at most 10 mV | 5.86 mV | 7.51 mV, ff_hot | extracted | met |
+| detect_current (own row, rld_vddl_detect.toml): VDDH current, VDDL 1.08 and 1.32 V | vddl_detect | at most 100 nA | 48.2 nA | 63.2 nA, ff_hot, VDDL 1.08 V | extracted | met |
+| absent_high (own row, rld_vddl_detect.toml): absent with VDDL absent | vddl_detect | at least 1.1 V | 2.46 V | 2.28 V, ss_hot | extracted | met |
 
-The drawn core passed DRC (the kit's KLayout deck) and LVS, 12,186 um2, and the project's own
-check of LU.b and the wide-metal spacing rules found no violation (farthest N+ point 7.85 um from
-a substrate tie). The five planted faults were each caught: the precharge gate slip by
-function_tt, the nulling-gate slip by the core's pm_fast (-6.1 to -4.7 deg) and, planted once
-more, by the model's fitted margin (-7.0 to -4.7 deg), the crossed pair straps by LVS, and ready
-raised in SETTLE's first cycle by the sequencer's bench (1074 failures).
+Every drawn leaf passed DRC (the kit's KLayout deck) and LVS, and the project's own check of
+LU.b and the wide-metal spacing rules found no violation on any of them:
 
-The model agrees with the transistors' fast-mode settling within 2.0% at every corner (1.4 to
-2.0%, worst of the two edges), and within 2.2% in low-power mode. Longer records on the model
+| Cell | Size | Area | Farthest N+ point from a tie |
+|---|---|---|---|
+| rld_amp | 231.8 x 52.6 um | 12,186 um2 | 7.85 um |
+| rld_bias | 120.8 x 21.5 um | 2,597 um2 | 2.60 um |
+| rld_ls (placed four times) | 19.1 x 12.3 um | 235 um2 | 3.30 um |
+| rld_pre | 9.5 x 24.2 um | 231 um2 | 2.21 um |
+| rld_vddl_detect | 261.9 x 17.1 um | 4,478 um2 | 1.00 um |
+
+The five planted faults were each caught: the precharge gate slip (in the switch's schematic
+and layout script) by function_tt on the extracted switch, the nulling-gate slip by the core's
+pm_fast and, planted once more, by the model's fitted margin, the crossed pair straps by LVS,
+and ready raised in SETTLE's first cycle by the sequencer's bench.
+
+The model agrees with the transistors' fast-mode settling within 1.9% at every corner (1.2 to
+1.9%, worst of the two edges), and within 2.2% in low-power mode. Longer records on the model
 (`make model_records`: 72 steps between every pair of input levels in each mode, and 200 frames
 with level steps and mode changes) found no miss at any corner.
 
-CI took 17 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 78 CPU-minutes).
+CI took 26.8 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 110 CPU-minutes,
+with one more single-thread job on the machine): build and measurement tests about 3.8
+minutes, `signoff/rld.toml` 22.3 minutes (its rows 16.6, its three faults 5.5), and each
+drawn leaf's configuration 7 to 14 seconds.
 The crossing runs (`make crossings`, outside CI) met every row at every crossing; the design
 notes (`doc/design_notes.rst`) give their figures and each bench's CPU time per corner.
 
@@ -115,8 +136,9 @@ bash .ci/run    # the tests: builds from source, runs the measurement tests and 
 The project needs:
 
 - `signoff`, the sign-off command. It judges every row of `signoff/rld.toml` (the whole driver,
-  kind models) and `signoff/rld_amp.toml` (the drawn core, kind analog: DRC, LVS and the
-  extracted core) over the corners and mismatch. Its last line is the verdict, and only
+  kind models) and of each drawn leaf's configuration (`signoff/rld_amp.toml`,
+  `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml`, `rld_vddl_detect.toml`, kind analog: DRC, LVS
+  and the extracted leaf) over the corners and mismatch. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
   pending list, `signoff/pending`.
 - ngspice 45 (with its d_cosim code model for Icarus), xschem, Magic, Yosys (with read_slang),
@@ -136,14 +158,14 @@ in a chip's simulation.
 | Path | Contents |
 |---|---|
 | `cells/` | xschem leaf cells: rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect |
-| `layout/rld_amp.tcl` | the amplifier core, drawn with the kit's Magic device generators |
-| `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules |
+| `layout/` | one Magic Tcl script for each drawn leaf (rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect) with the kit's device generators, and the drawing procedures they share (`draw.tcl`) |
+| `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules, run on every drawn leaf by `make rules` |
 | `rtl/rld_seq.sv` | the sequencer, synthesised by `flow/synth_seq.sh` onto the kit's standard cells |
 | `model/` | the real-number model (`rld_model.sv`), the driver for chip simulations (`rld_driver.sv`), its benches, and each corner's fitted parameters (`params/`, written by `make model_params`) |
 | `flow/` | synthesis, the sequencer's transistor netlist writer, the co-simulation top level's writer and wrapper, and the stock-flow script with its configuration (`seq_flow.sh`, `seq_flow/`) |
-| `spice/rld_top.spice` | the IP's top level, with its estimated wire loads |
-| `benches/` | ngspice decks, one per bench of the two configurations |
-| `signoff/` | the two sign-off configurations, the specification's limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
+| `spice/rld_top.spice` | the IP's top level, with the estimated wire loads between its blocks |
+| `benches/` | ngspice decks, one per bench of the six configurations |
+| `signoff/` | the six sign-off configurations, the locked limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
 | `tests/` | tests of the benches' own measurements, the model, the rule check and the co-simulation top; the sequencer's bench (`seq_tb/`) and reset test (`seq_reset/`); stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `scripts/` | the typical run, the crossings, the records on the model (`make model_records`) and the test command |
-| `doc/` | datasheet, design review table, design notes, layout picture |
+| `doc/` | datasheet, design review table, design notes, plots and a picture of each drawn leaf |
