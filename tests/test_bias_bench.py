@@ -11,9 +11,7 @@ import tomllib
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_measures import ROOT, number, run_bench  # noqa: E402
-
-ERROR_LINE = re.compile(r"^Error\b", re.MULTILINE)
+from test_measures import FigureChecks, ROOT, number, run_bench  # noqa: E402
 
 # Fingers of each load copy and its design currents (uA), fast and low-power
 LOADS = {"m7": (8, 40.0, 5.0), "m6": (50, 250.0, 31.25), "m12": (8, 40.0, 5.0)}
@@ -38,7 +36,7 @@ def row_limit(name):
     raise AssertionError(f"signoff/rld_bias.toml has no row {name}")
 
 
-class BiasBench(unittest.TestCase):
+class BiasBench(FigureChecks, unittest.TestCase):
 
     BANK = dict(vsg_fast=1.0, vsg_lp=0.125, exchanged=0, fast_stuck=0, driven=1, r_drive="10k",
                 r_bank="3.3g", r_iref="50k", leak="1p", scale_m7=1, scale_m6=1, scale_m12=1)
@@ -50,9 +48,6 @@ class BiasBench(unittest.TestCase):
                                     edit=load_to_standin)
         return figures, log
 
-    def assertWithin(self, value, expected, absolute):
-        self.assertLessEqual(abs(value - expected), absolute,
-                             f"{value} is not within {absolute} of {expected}")
 
     def assertCurrents(self, figures, vsg_fast, vsg_lp, scales=None):
         """Each load's current and error, from 5 uA per finger per volt."""
@@ -69,13 +64,6 @@ class BiasBench(unittest.TestCase):
         self.assertWithin(number(figures, "error_pct"), worst, 0.01)
         return worst
 
-    def assertFailed(self, figures, log, name):
-        """The figure reads failed, or an ngspice error voids the run."""
-        value = figures.get(name)
-        if value == "failed":
-            return
-        self.assertIsNone(value, f"{name} printed {value} instead of failing")
-        self.assertRegex(log, ERROR_LINE, f"{name} is missing but no error voids the run")
 
     def assertRowFails(self, figures, log, row):
         """The row's figure fails, or lies beyond the row's limit."""

@@ -5,14 +5,11 @@
 
 import math
 import os
-import re
 import sys
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_measures import number, run_bench  # noqa: E402
-
-ERROR_LINE = re.compile(r"^Error\b", re.MULTILINE)
+from test_measures import FigureChecks, number, run_bench  # noqa: E402
 
 
 def loop_answer(gain, pole1, pole2):
@@ -33,23 +30,8 @@ def bench(name, standin, params):
     return run_bench(name, standin, params, swap=None)
 
 
-class BlockMeasures(unittest.TestCase):
+class BlockMeasures(FigureChecks, unittest.TestCase):
 
-    def assertNear(self, value, expected, relative):
-        self.assertLessEqual(abs(value - expected), relative * abs(expected),
-                             f"{value} is not within {relative:.1%} of {expected}")
-
-    def assertWithin(self, value, expected, absolute):
-        self.assertLessEqual(abs(value - expected), absolute,
-                             f"{value} is not within {absolute} of {expected}")
-
-    def assertFailed(self, figures, log, name):
-        """The figure reads failed, or an ngspice error voids the run."""
-        value = figures.get(name)
-        if value == "failed":
-            return
-        self.assertIsNone(value, f"{name} printed {value} instead of failing")
-        self.assertRegex(log, ERROR_LINE, f"{name} is missing but no error voids the run")
 
     # Loop: two poles per mode, fast and low-power given different numbers
     LOOP = dict(gain_fast=1000, pole1_fast=10e3, pole2_fast=20e6, sign_fast=1,

@@ -6,14 +6,12 @@
 
 import math
 import os
-import re
 import sys
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_measures import number, run_bench  # noqa: E402
+from test_measures import FigureChecks, number, run_bench  # noqa: E402
 
-ERROR_LINE = re.compile(r"^Error\b", re.MULTILINE)
 LIMIT_NS = 50.0
 HIGH_NS = 200.0
 DELAYS = ("t_rise_ns", "t_fall_ns", "t_delay_ns")
@@ -41,7 +39,7 @@ def tau_for(delay_ns, level, edge):
     return tau
 
 
-class ShifterDelay(unittest.TestCase):
+class ShifterDelay(FigureChecks, unittest.TestCase):
 
     def run_shifter(self, tau_ns, level, standin="standin_shifter.spice"):
         params = dict(shift_tau=tau_ns * 1e-9, out_level=level, out_b_level=0.5, kick=1,
@@ -57,13 +55,6 @@ class ShifterDelay(unittest.TestCase):
             self.assertLessEqual(abs(value - expected), 0.01 * expected,
                                  f"{name} = {value}, expected {expected:.3f}")
 
-    def assertFailed(self, figures, log, name):
-        """The figure reads failed, or an ngspice error voids the run."""
-        value = figures.get(name)
-        if value == "failed":
-            return
-        self.assertIsNone(value, f"{name} printed {value} instead of failing")
-        self.assertRegex(log, ERROR_LINE, f"{name} is missing but no error voids the run")
 
     def check_edge(self, delay_ns, edge):
         # Rise-limited cases switch high on the RC (0.7), fall-limited ones low (0.3)

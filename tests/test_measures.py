@@ -104,6 +104,29 @@ def number(figures, name):
     return float(figures[name])
 
 
+ERROR_LINE = re.compile(r"^Error\b", re.MULTILINE)
+
+
+class FigureChecks:
+    """Comparisons of printed figures, for the bench tests' TestCases."""
+
+    def assertNear(self, value, expected, relative):
+        self.assertLessEqual(abs(value - expected), relative * abs(expected),
+                             f"{value} is not within {relative:.1%} of {expected}")
+
+    def assertWithin(self, value, expected, absolute):
+        self.assertLessEqual(abs(value - expected), absolute,
+                             f"{value} is not within {absolute} of {expected}")
+
+    def assertFailed(self, figures, log, name):
+        """The figure reads failed, or an ngspice error voids the run."""
+        value = figures.get(name)
+        if value == "failed":
+            return
+        self.assertIsNone(value, f"{name} printed {value} instead of failing")
+        self.assertRegex(log, ERROR_LINE, f"{name} is missing but no error voids the run")
+
+
 class Measures(unittest.TestCase):
 
     def assertNear(self, value, expected, relative):

@@ -8,18 +8,13 @@ import sys
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-import test_block_measures as block  # noqa: E402
-from test_measures import number, run_bench  # noqa: E402
+from test_measures import FigureChecks, number, run_bench  # noqa: E402
 
 # The kick reaches the line through 1 pF onto 10 pF plus the switch's load
 SHARE = 1.0 / 11.0
 
 
-class PreMeasures(unittest.TestCase):
-
-    assertNear = block.BlockMeasures.assertNear
-    assertWithin = block.BlockMeasures.assertWithin
-    assertFailed = block.BlockMeasures.assertFailed
+class PreMeasures(FigureChecks, unittest.TestCase):
 
     CLEAN = dict(ron_low=100, ron_high=200, kick_low=0.066, kick_high=0.022, stuck=0)
 

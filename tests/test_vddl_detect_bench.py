@@ -7,14 +7,12 @@
 
 import math
 import os
-import re
 import sys
 import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from test_measures import number, run_bench  # noqa: E402
+from test_measures import FigureChecks, number, run_bench  # noqa: E402
 
-ERROR_LINE = re.compile(r"^Error\b", re.MULTILINE)
 VDD = 3.3
 UPPER_ABSENT = 100e3
 LEVELS = ("absent_high_v", "absent_up_v", "absent_again_v", "absent_low_mv")
@@ -37,19 +35,8 @@ def detect(params):
     return run_bench("vddl_detect", "standin_vddl_detect.spice", params, vdd=VDD, swap=None)
 
 
-class VddlDetectMeasures(unittest.TestCase):
+class VddlDetectMeasures(FigureChecks, unittest.TestCase):
 
-    def assertNear(self, value, expected, relative):
-        self.assertLessEqual(abs(value - expected), relative * abs(expected),
-                             f"{value} is not within {relative:.1%} of {expected}")
-
-    def assertFailed(self, figures, log, name):
-        """The figure reads failed, or an ngspice error voids the run."""
-        value = figures.get(name)
-        if value == "failed":
-            return
-        self.assertIsNone(value, f"{name} printed {value} instead of failing")
-        self.assertRegex(log, ERROR_LINE, f"{name} is missing but no error voids the run")
 
     def assertDetector(self, figures, current, low_level, up_level, again_level):
         self.assertNear(number(figures, "i_vddh_na"), current * 1e9, 0.005)
