@@ -108,8 +108,8 @@ Performance
 -----------
 
 The figures come from the sign-off run that CI made on a fresh clone of
-commit a2fb196 (``signoff run`` of ``signoff/rld.toml`` and of each drawn
-leaf's configuration), except the tt power-down figure, which comes from
+commit 2671e2a (``signoff run`` of ``signoff/rld.toml`` and of each drawn
+leaf's configuration; the run on commit a2fb196 gave the same figures), except the tt power-down figure, which comes from
 ``make`` (all whole-circuit benches at tt) on a later commit with the same
 circuits and measures. Limits are the specification's, except the rows it
 does not name (Rz times gm5, the line's hold and precharge error, the

@@ -786,15 +786,20 @@ Time of each bench, every leaf drawn
 
    The whole of CI on a fresh clone of a2fb196 (``bash .ci/run``, empty
    HOME) took 26.8 minutes on 8 cores and 110 minutes of CPU, against 17
-   minutes before the leaves were drawn. From its logs' file times: build and
-   measurement tests about 227 s; ``signoff/rld.toml`` about 1,335 s (rows
-   997 s, faults 328 s, the precharge fault's frame at tt alone about 330 s);
-   ``rld_amp.toml`` 14 s, ``rld_bias.toml`` 9 s, ``rld_ls.toml`` 7 s,
-   ``rld_pre.toml`` 7 s and ``rld_vddl_detect.toml`` 7 s. The run folders'
-   start times showed the two pd runs and power starting last, after
-   settle_fast and settle_lp, which the configuration listed first: the
-   second pd run began at 620 s and set the rows' end at 993 s. The benches
-   of ``signoff/rld.toml`` are now listed longest first.
+   minutes before the leaves were drawn; the records on the model ran beside
+   it on one core. On a fresh clone of 2671e2a, alone on the machine, it
+   took 24.0 minutes and 109 minutes of CPU. From that run's logs' file
+   times: build and measurement tests about 200 s; ``signoff/rld.toml``
+   about 1,194 s (rows 833 s, faults 352 s, the precharge fault's frame at
+   tt alone about 330 s); ``rld_amp.toml`` 14 s, ``rld_bias.toml`` 9 s,
+   ``rld_ls.toml`` 8 s, ``rld_pre.toml`` 8 s and ``rld_vddl_detect.toml``
+   8 s. The rows' critical path is the second pd run (VDDL 1.08 V, row
+   pd_low_vddl), which began at 428 s, after the settling, loop, wake,
+   power, first pd and frame runs, and ended at 831 s. Listing pd, power and
+   frame first among the configuration's benches, and pd_low_vddl first
+   among its own rows, did not move it. The order of the runs seems to
+   follow the rows as the locked limits list them: in both runs the
+   settling rows, listed first there, started first.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

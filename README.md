@@ -34,7 +34,8 @@ resistance follows 1/gm5 in both modes and at every corner.
 ## Results
 
 Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
-clone of commit a2fb196, which ran `signoff run` on each of the six configurations in
+clone of commit 2671e2a (a run on commit a2fb196, with the same circuits, gave the same
+figures), which ran `signoff run` on each of the six configurations in
 `signoff/`: `rld.toml` (the whole driver), `rld_amp.toml` (the amplifier core) and one for
 each other drawn leaf, `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml` and
 `rld_vddl_detect.toml`. Every analog leaf is drawn, and every bench simulates the leaves it
@@ -115,10 +116,9 @@ The model agrees with the transistors' fast-mode settling within 1.9% at every c
 (`make model_records`: 72 steps between every pair of input levels in each mode, and 200 frames
 with level steps and mode changes) found no miss at any corner.
 
-CI took 26.8 minutes on 8 cores on that clone (`bash .ci/run`, empty HOME, 110 CPU-minutes,
-with one more single-thread job on the machine): build and measurement tests about 3.8
-minutes, `signoff/rld.toml` 22.3 minutes (its rows 16.6, its three faults 5.5), and each
-drawn leaf's configuration 7 to 14 seconds.
+CI took 24.0 minutes on 8 cores on the clone of 2671e2a (`bash .ci/run`, empty HOME, 109
+CPU-minutes): build and measurement tests about 3.3 minutes, `signoff/rld.toml` 19.9 minutes
+(its rows 13.9, its three faults 5.9), and each drawn leaf's configuration 8 to 14 seconds.
 The crossing runs (`make crossings`, outside CI) met every row at every crossing; the design
 notes (`doc/design_notes.rst`) give their figures and each bench's CPU time per corner.
 
