@@ -32,7 +32,6 @@ def bench(name, standin, params):
 
 class BlockMeasures(FigureChecks, unittest.TestCase):
 
-
     # Loop: two poles per mode, fast and low-power given different numbers
     LOOP = dict(gain_fast=1000, pole1_fast=10e3, pole2_fast=20e6, sign_fast=1,
                 gain_lp=10 ** 3.5, pole1_lp=1e3, pole2_lp=3e6,

@@ -37,7 +37,6 @@ def detect(params):
 
 class VddlDetectMeasures(FigureChecks, unittest.TestCase):
 
-
     def assertDetector(self, figures, current, low_level, up_level, again_level):
         self.assertNear(number(figures, "i_vddh_na"), current * 1e9, 0.005)
         self.assertNear(number(figures, "absent_low_mv"), low_level * 1e3, 0.01)
