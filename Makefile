@@ -8,7 +8,9 @@ CONFIG := signoff/rld.toml
 LEAVES := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rld_seq.spice
 COSIM := build/cosim/rld_top.spice build/cosim/rld_seq.vvp
-STDCELL_V := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+STDCELL_V := $(STDCELL)/verilog
+SEQ_PORTS := clk rst_n en mode vddh_ok bias_en fast park pre ready
 BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd powerup
 DRAWN := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
@@ -28,24 +30,30 @@ build/netlist/%.spice: cells/%.sch
 	  --rcfile $(XSCHEMRC) -o $(CURDIR)/build/netlist $*.sch
 	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "netlist $@ is cut off"; rm -f $@; exit 1; }
 
-# Synthesise the sequencer onto the kit's standard cells
-build/netlist/rld_seq.spice: rtl/rld_seq.sv flow/synth_seq.sh flow/seq_spice.py
-	@mkdir -p build/netlist build/seq
-	sh flow/synth_seq.sh $@
+# Route the sequencer with the stock flow, keeping its netlist and layout in build/seq
+SEQ_FLOW := flow/seq_flow.sh flow/seq_flow_report.py flow/seq_compare.py flow/seq_netlist.py \
+  $(wildcard flow/seq_flow/*)
+build/seq/rld_seq.v: rtl/rld_seq.sv $(SEQ_FLOW)
+	sh flow/seq_flow.sh --copy
+
+# Write the routed sequencer as the kit's transistor-level cells
+build/netlist/rld_seq.spice: build/seq/rld_seq.v flow/seq_spice.py flow/seq_netlist.py \
+  $(STDCELL)/spice/sg13g2_stdcell.spice $(STDCELL_V)/sg13g2_stdcell.v
+	@mkdir -p build/netlist
+	python3 flow/seq_spice.py $< rld_seq $(STDCELL)/spice/sg13g2_stdcell.spice \
+	  $(STDCELL_V)/sg13g2_stdcell.v $@ $(SEQ_PORTS)
 
 # Write the top level with the sequencer in co-simulation
 build/cosim/rld_top.spice: spice/rld_top.spice flow/cosim_top.py
 	@mkdir -p build/cosim
 	python3 flow/cosim_top.py spice/rld_top.spice build/cosim/rld_seq.vvp $@
 
-# Compile the gate-level sequencer for Icarus
-# The synthesis writes build/seq/rld_seq.v with the transistor-level netlist. iverilog's
-# 'sorry' about the kit cells' ifnone paths is filtered: it still builds, and those paths
-# carry no delay.
-build/cosim/rld_seq.vvp: build/netlist/rld_seq.spice flow/rld_seq_cosim.v \
+# Compile the routed sequencer for Icarus
+# iverilog's 'sorry' about the kit cells' ifnone paths is filtered: it still builds, and those
+# paths carry no delay.
+build/cosim/rld_seq.vvp: build/seq/rld_seq.v flow/rld_seq_cosim.v \
   $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v
 	@mkdir -p build/cosim
-	@test -f build/seq/rld_seq.v || { echo "missing build/seq/rld_seq.v: remake build/netlist/rld_seq.spice"; exit 1; }
 	iverilog -o $@.tmp -s rld_seq_cosim flow/rld_seq_cosim.v build/seq/rld_seq.v \
 	  $(STDCELL_V)/sg13g2_stdcell.v $(STDCELL_V)/sg13g2_udp.v 2> build/cosim/iverilog.log \
 	  || { cat build/cosim/iverilog.log; rm -f $@.tmp; exit 1; }

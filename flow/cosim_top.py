@@ -3,8 +3,9 @@
 import os
 import sys
 
-SEQ_PORTS = ["vddl", "vss", "clk", "rst_n", "en", "mode", "bias_en", "fast", "park", "pre", "ready"]
-INPUTS = ["clk", "rst_n", "en", "mode"]
+SEQ_PORTS = ["vddl", "vss", "clk", "rst_n", "en", "mode", "vddh_ok", "bias_en", "fast", "park", "pre",
+             "ready"]
+INPUTS = ["clk", "rst_n", "en", "mode", "vddh_ok"]
 OUTPUTS = ["bias_en", "fast", "park", "pre", "ready"]
 
 
@@ -74,7 +75,7 @@ aseq_out [{digital_out}] [{analog_out}] seq_out
 .model seq_in adc_bridge in_low={{vddl/2}} in_high={{vddl/2}} rise_delay=1p fall_delay=1p
 
 * Delay from the clock pin to a flop output, typ Liberty at light load:
-* clock gate 0.12 ns, clock buffer 0.15 ns, sg13g2_dfrbpq_1 0.26 ns
+* clock AND 0.1 ns, two clock buffers 0.15 ns each, sg13g2_dfrbpq_1 0.26 ns
 .model seq_gates d_cosim simulation="ivlng" sim_args=["$ROOT/{vvp}"] delay=0.5n
 
 * Flop output edges: sg13g2_dfrbpq_1 CLK to Q into 23.4 fF at 0.1 ns input
@@ -82,15 +83,16 @@ aseq_out [{digital_out}] [{analog_out}] seq_out
 * 80 %, so 0.17 ns and 0.13 ns over the whole swing. An unknown drives low.
 .model seq_out dac_bridge out_low=0 out_high={{vddl}} out_undef=0 t_rise=0.17n t_fall=0.13n
 
-* Pin loads of the sequencer's cells, typ Liberty
-* clk: sg13g2_lgcp_1 CLK 4.9 fF; rst_n: 15 sg13g2_dfrbpq_1 RESET_B 5.1 fF;
-* en: sg13g2_dfrbpq_1 D 1.4 fF and one gate input about 2.9 fF; mode: one D;
-* ready: sg13g2_inv_1 A 2.9 fF
-xpin_clk   clk   vss cparasitic C=5f
-xpin_rst_n rst_n vss cparasitic C=76f
-xpin_en    en    vss cparasitic C=4.3f
-xpin_mode  mode  vss cparasitic C=1.4f
-xpin_ready ready vss cparasitic C=3f
+* Pin loads of the routed sequencer's cells, typ Liberty
+* clk: sg13g2_and2_1 A and sg13g2_nor2_1 A; rst_n: two sg13g2_buf_1 and two
+* sg13g2_dfrbpq_1 RESET_B; en: sg13g2_dfrbpq_1 D and sg13g2_or2_1 A; mode and
+* vddh_ok: one D each; ready: two gate inputs
+xpin_clk     clk     vss cparasitic C=5.6f
+xpin_rst_n   rst_n   vss cparasitic C=14.7f
+xpin_en      en      vss cparasitic C=3.9f
+xpin_mode    mode    vss cparasitic C=1.4f
+xpin_vddh_ok vddh_ok vss cparasitic C=1.4f
+xpin_ready   ready   vss cparasitic C=5.5f
 """
 
 

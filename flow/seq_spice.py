@@ -1,168 +1,146 @@
 """Sequencer SPICE writer."""
 
-import json
+import os
 import re
 import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from seq_netlist import NetlistError, read_cell_pins, read_netlist  # noqa: E402
 
 SUPPLIES = ["VDD", "VSS"]
 SUPPLY_NETS = ["vddl", "vss"]
 
 
-class NetlistError(Exception):
-    pass
-
-
 def read_subckt_pins(path):
     """Return {cell: [pins]} from the kit's .subckt lines."""
     pins = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if len(words) >= 2 and words[0].lower() == ".subckt":
-                pins[words[1]] = words[2:]
+    try:
+        with open(path) as handle:
+            for line in handle:
+                words = line.split()
+                if len(words) >= 2 and words[0].lower() == ".subckt":
+                    pins[words[1]] = words[2:]
+    except OSError as error:
+        raise NetlistError(f"can't read {path}: {error}") from error
     if not pins:
         raise NetlistError(f"no .subckt lines in {path}")
     return pins
 
 
-def read_module_ports(path):
-    """Return {module: [ports]} from the kit's Verilog module headers."""
-    with open(path) as handle:
-        text = handle.read()
-    ports = {}
-    for match in re.finditer(r"^\s*module\s+(\w+)\s*\(([^)]*)\)\s*;", text, re.M):
-        ports[match.group(1)] = [port.strip() for port in match.group(2).split(",") if port.strip()]
-    if not ports:
-        raise NetlistError(f"no module headers in {path}")
-    return ports
-
-
 def spice_name(name):
-    """Make a yosys net name a SPICE node name."""
-    name = name.lstrip("\\")
+    """Make a netlist name a SPICE node name."""
     name = re.sub(r"\[(\d+)\]", r"_\1", name)
     return re.sub(r"[^A-Za-z0-9_]", "_", name)
 
 
-def convert(design, top, subckt_pins, module_ports):
-    modules = design["modules"]
-    if top not in modules:
-        raise NetlistError(f"top module {top} not in the netlist")
-    module = modules[top]
-
-    # Name the ports' bits
+def convert(netlist, subckt_pins, cell_pins, port_order):
+    """Return the instance lines and cell counts of the subcircuit with ports in port_order."""
+    if sorted(port_order) != sorted(netlist.ports) or len(set(port_order)) != len(port_order):
+        raise NetlistError(f"ports {' '.join(sorted(netlist.ports))} are not "
+                           f"{' '.join(sorted(port_order))}")
+    # Name the nets, ports first, each SPICE name once whatever its case
     names = {}
-    port_order = []
-    for port, info in module["ports"].items():
-        bits = info["bits"]
-        if len(bits) != 1:
-            raise NetlistError(f"port {port} is {len(bits)} bits wide, expected 1")
-        bit = bits[0]
-        if isinstance(bit, str):
-            raise NetlistError(f"port {port} is tied to constant {bit}: SPICE cannot express it")
-        if bit in names:
-            raise NetlistError(f"ports {names[bit]} and {port} are one net: SPICE cannot express the alias")
-        names[bit] = port
-        port_order.append(port)
+    used = {net.lower() for net in SUPPLY_NETS}
 
-    # Name the other nets
-    used = set(names.values()) | set(SUPPLY_NETS)
-    candidates = sorted(module["netnames"].items(), key=lambda item: (item[1]["hide_name"], item[0]))
-    for netname, info in candidates:
-        for index, bit in enumerate(info["bits"]):
-            if isinstance(bit, str) or bit in names:
-                continue
-            base = spice_name(netname) if not info["hide_name"] else f"net{bit}"
-            if len(info["bits"]) > 1 and not info["hide_name"]:
-                base = f"{spice_name(netname)}_{index}"
-            name = base
-            suffix = 1
-            while name.lower() in {used_name.lower() for used_name in used}:
-                name = f"{base}_{suffix}"
-                suffix += 1
-            names[bit] = name
-            used.add(name)
+    def name_net(net, base):
+        name = base
+        suffix = 1
+        while name.lower() in used:
+            name = f"{base}_{suffix}"
+            suffix += 1
+        used.add(name.lower())
+        names[net] = name
+
+    for port in netlist.ports:
+        if netlist.directions[port] == "inout":
+            raise NetlistError(f"port {port} is an inout")
+        if spice_name(port) != port or port.lower() in used:
+            raise NetlistError(f"port {port} can't keep its name in SPICE")
+        name_net(port, port)
 
     # Type out the instances in the kit's pin order
+    # An output left open (a clock tree's dummy load) gets a net of its own.
     lines = []
     cells_used = {}
-    for instance, cell in sorted(module["cells"].items()):
-        kind = cell["type"]
+    driven = {port for port in netlist.ports if netlist.directions[port] == "input"}
+    loads = {port for port in netlist.ports if netlist.directions[port] == "output"}
+    drivers = {}
+    for instance in netlist.instances:
+        kind = instance.kind
         if kind not in subckt_pins:
-            raise NetlistError(f"instance {instance}: unknown cell {kind}")
-        if kind not in module_ports:
-            raise NetlistError(f"instance {instance}: cell {kind} has no Verilog module in the kit")
-        expected = module_ports[kind] + SUPPLIES
+            raise NetlistError(f"instance {instance.name}: unknown cell {kind}")
+        if kind not in cell_pins:
+            raise NetlistError(f"instance {instance.name}: cell {kind} has no Verilog module in the kit")
+        expected = list(cell_pins[kind]) + SUPPLIES
         if subckt_pins[kind] != expected:
             raise NetlistError(
                 f"cell {kind}: SPICE pins {' '.join(subckt_pins[kind])} are not the Verilog ports "
                 f"followed by VDD VSS ({' '.join(expected)})")
-        connections = cell["connections"]
-        for pin in connections:
-            if pin not in module_ports[kind]:
-                raise NetlistError(f"instance {instance}: cell {kind} has no pin {pin}")
+        for pin in instance.pins:
+            if pin not in cell_pins[kind]:
+                raise NetlistError(f"instance {instance.name}: cell {kind} has no pin {pin}")
         nodes = []
-        for pin in module_ports[kind]:
-            if pin not in connections:
-                raise NetlistError(f"instance {instance}: pin {pin} of {kind} is not connected")
-            bits = connections[pin]
-            if len(bits) != 1:
-                raise NetlistError(f"instance {instance}: pin {pin} has {len(bits)} bits")
-            bit = bits[0]
-            if isinstance(bit, str):
-                raise NetlistError(
-                    f"instance {instance}: pin {pin} tied to constant {bit}; map constants to tie cells")
-            nodes.append(names[bit])
+        for pin, direction in cell_pins[kind].items():
+            net = instance.pins.get(pin)
+            if net is None:
+                if direction != "output":
+                    raise NetlistError(f"instance {instance.name}: input {pin} of {kind} is not connected")
+                net = f"{instance.name} {pin} open"
+                name_net(net, spice_name(f"{instance.name}_{pin}_open"))
+            elif net not in names:
+                name_net(net, spice_name(net))
+            if direction == "output":
+                if net in drivers:
+                    raise NetlistError(f"net {net} is driven by {drivers[net]} and {instance.name}")
+                if net in driven:
+                    raise NetlistError(f"net {net} is an input port driven by {instance.name}")
+                drivers[net] = instance.name
+                driven.add(net)
+            elif direction == "input":
+                loads.add(net)
+            else:
+                raise NetlistError(f"instance {instance.name}: pin {pin} of {kind} is an inout")
+            nodes.append(names[net])
         nodes += SUPPLY_NETS
-        label = spice_name(instance) if not cell["hide_name"] else f"u{len(lines) + 1}"
-        lines.append(f"x{label} {' '.join(nodes)} {kind}")
+        lines.append(f"x{spice_name(instance.name)} {' '.join(nodes)} {kind}")
         cells_used[kind] = cells_used.get(kind, 0) + 1
 
-    # Check every net has a driver or is an input
-    driven = {module["ports"][port]["bits"][0] for port in port_order
-              if module["ports"][port]["direction"] == "input"}
-    loads = set()
-    for cell in module["cells"].values():
-        directions = cell.get("port_directions", {})
-        for pin, bits in cell["connections"].items():
-            if pin not in directions:
-                raise NetlistError(f"cell {cell['type']}: no direction for pin {pin}")
-            if directions[pin] == "output":
-                driven.update(bits)
-            else:
-                loads.update(bits)
-    for port in port_order:
-        if module["ports"][port]["direction"] == "output":
-            loads.update(module["ports"][port]["bits"])
-    undriven = sorted(names[bit] for bit in loads if bit not in driven)
+    # Check every load has a driver
+    undriven = sorted(names[net] for net in loads if net not in driven)
     if undriven:
         raise NetlistError(f"nets with no driver: {' '.join(undriven)}")
-
-    return port_order, lines, cells_used
+    labels = [line.split()[0].lower() for line in lines]
+    if len(set(labels)) != len(labels):
+        raise NetlistError("two instances share one SPICE name")
+    return lines, cells_used
 
 
 def main(argv):
-    if len(argv) != 6:
-        print("usage: seq_spice.py NETLIST.json TOP KIT.spice KIT.v OUT.spice", file=sys.stderr)
+    if len(argv) < 7:
+        print("usage: seq_spice.py ROUTED.v TOP KIT.spice KIT.v OUT.spice PORT...", file=sys.stderr)
         return 2
-    netlist, top, kit_spice, kit_verilog, out = argv[1:]
+    routed, top, kit_spice, kit_verilog, out = argv[1:6]
+    port_order = argv[6:]
     try:
-        with open(netlist) as handle:
-            design = json.load(handle)
-        port_order, lines, cells_used = convert(
-            design, top, read_subckt_pins(kit_spice), read_module_ports(kit_verilog))
-    except (OSError, ValueError, KeyError, NetlistError) as error:
+        netlist = read_netlist(routed)
+        if netlist.module != top:
+            raise NetlistError(f"{routed} holds module {netlist.module}, not {top}")
+        lines, cells_used = convert(
+            netlist, read_subckt_pins(kit_spice), read_cell_pins(kit_verilog), port_order)
+    except NetlistError as error:
         print(f"seq_spice: {error}", file=sys.stderr)
         return 1
 
     # Write the subcircuit, supplies first
-    with open(out, "w") as handle:
-        handle.write(f"* {top}: generated by flow/synth_seq.sh (yosys, flow/seq_spice.py) from rtl/{top}.sv; do not edit\n")
+    with open(out + ".tmp", "w") as handle:
+        handle.write(f"* {top}: the stock flow's routed netlist ({os.path.basename(routed)}) as kit cells, "
+                     "written by flow/seq_spice.py; do not edit\n")
         summary = ", ".join(f"{count} {kind}" for kind, count in sorted(cells_used.items()))
         handle.write(f"* kit cells: {summary}\n\n")
         handle.write(f".subckt {top} {' '.join(SUPPLY_NETS + port_order)}\n")
         handle.write("\n".join(lines) + "\n")
         handle.write(f".ends {top}\n")
+    os.replace(out + ".tmp", out)
     print(f"seq_spice: {len(lines)} instances, ports {' '.join(SUPPLY_NETS + port_order)}")
     return 0
 

@@ -25,6 +25,7 @@ python3 tests/test_model_measures.py
 python3 tests/test_model.py
 python3 tests/test_seq_tb.py
 python3 tests/test_seq_flow_report.py
+python3 tests/test_seq_netlist.py
 
 # Run the whole sign-off of each configuration
 for config in signoff/*.toml; do

@@ -20,11 +20,11 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Asynchronous inputs
-# en, mode and rst_n have no phase relation to clk, so their hold and removal checks are cut. en
-# and mode end on the first synchroniser stage and on the clock gate's latch. A bound of 10 ns
-# from the pin, a fifth of the period, keeps the wires short, so that a change lands within the
-# next cycle.
-set async_inputs [get_ports {en mode rst_n}]
+# en, mode, vddh_ok and rst_n have no phase relation to clk, so their hold and removal checks
+# are cut. en, mode and vddh_ok end on the first synchroniser stages, en also on the clock gate.
+# A bound of 10 ns from the pin, a fifth of the period, keeps the wires short, so that a change
+# lands within the next cycle.
+set async_inputs [get_ports {en mode vddh_ok rst_n}]
 set_input_delay 0.0 -clock clk $async_inputs
 set_max_delay -ignore_clock_latency 10.0 -from $async_inputs
 set_false_path -hold -from $async_inputs
