@@ -3,10 +3,13 @@
 .subckt rld_top vddh vddl vss vin vout iref clk rst_n en mode ready
 
 * Wake-up sequencer, VDDL domain
-xseq vddl vss clk rst_n en mode bias_en fast park pre ready rld_seq
+xseq vddl vss clk rst_n en mode vddh_ok bias_en fast park pre ready rld_seq
 
 * VDDL detector, shared by the four shifters
 xdetect vddh vddl vss absent rld_vddl_detect
+
+* VDDH detector, enabled from en: vddh_ok high while VDDH can run the amplifier
+xvddh vddh vddl vss en vddh_ok rld_vddh_detect
 
 * Level shifters to VDDH
 xls_en   vddh vddl vss bias_en en_h   en_hb   absent rld_ls
@@ -38,5 +41,6 @@ xwire_bias_en bias_en vss cparasitic C=5f
 xwire_fast    fast    vss cparasitic C=5f
 xwire_park    park    vss cparasitic C=5f
 xwire_pre     pre     vss cparasitic C=5f
+xwire_vddh_ok vddh_ok vss cparasitic C=10f
 
 .ends rld_top

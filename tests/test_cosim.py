@@ -1,9 +1,9 @@
 # Tests of the co-simulation top level
 #
 # The generated rld_top runs with its analog blocks replaced by resistive
-# stand-ins (tests/cases/stub_blocks.spice), so only the bridges and the
-# gate-level sequencer in d_cosim act. Each output's edges must fall on the
-# clock edges that the RTL gives.
+# stand-ins (tests/cases/stub_blocks.spice, whose VDDH detector raises vddh_ok
+# with en), so only the bridges and the gate-level sequencer in d_cosim act.
+# Each output's edges must fall on the clock edges that the RTL gives.
 
 import os
 import re
@@ -208,6 +208,12 @@ class Logic(unittest.TestCase):
         print("running with en and mode swapped", flush=True)
         problems = mismatches(run_logic(swapped(read(TOP), "en", "mode")))
         self.assertNotEqual(problems, [])
+
+    def test_swapped_vddh_ok_fails(self):
+        print("running with mode and vddh_ok swapped", flush=True)
+        problems = mismatches(run_logic(swapped(read(TOP), "mode", "vddh_ok")))
+        self.assertTrue(any(line.startswith("fast:") for line in problems), problems)
+        self.assertTrue(any(line.startswith("ready:") for line in problems), problems)
 
     def test_missing_logic_fails(self):
         text = read(TOP).replace("build/cosim/rld_seq.vvp", "build/cosim/nofile.vvp")

@@ -1,9 +1,14 @@
 * Stand-ins for the analog blocks of rld_top, for a run of its logic alone
+* The VDDH detector's stand-in raises vddh_ok with en.
 * Each output has a resistive path to vss, so that every node has a DC path.
 
 .subckt rld_vddl_detect vddh vddl vss absent
 rabsent absent vss 1meg
 .ends rld_vddl_detect
+
+.subckt rld_vddh_detect vddh vddl vss en vddh_ok
+rok en vddh_ok 1k
+.ends rld_vddh_detect
 
 .subckt rld_ls vddh vddl vss in out out_b absent
 rout out vss 1meg
