@@ -33,12 +33,13 @@ check_inputs() {
 
 # Compile with the kit's cell models
 # compile LABEL TOP FILE...: iverilog's 'sorry' about the cells' ifnone paths is harmless.
+# Includes are looked up in $include_dir first, where one is set.
 compile() {
   label=$1
   top=$2
   shift 2
   echo "$name: compiling on the $label"
-  if ! iverilog -g2012 -o "$work/$label.vvp" -s "$top" "$@" \
+  if ! iverilog -g2012 ${include_dir:+-I"$include_dir"} -o "$work/$label.vvp" -s "$top" "$@" \
        "$cells/sg13g2_stdcell.v" "$cells/sg13g2_udp.v" 2> "$work/$label.err"; then
     grep -v 'sorry: ifnone with an edge-sensitive path' "$work/$label.err" | sed 's/ = /=/g' >&2
     fail "the $label does not compile"

@@ -9,12 +9,16 @@ module seq_standin #(
     parameter int ModeFlops        = 3,
     parameter bit FastReset        = 1'b1,
     parameter bit AsyncReset       = 1'b1,
-    parameter bit ReadyHalfCycle   = 1'b0
+    parameter bit ReadyHalfCycle   = 1'b0,
+    parameter bit WatchOk          = 1'b1,
+    parameter bit ClockStops       = 1'b1,
+    parameter bit HoldOnGatedFall  = 1'b0
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
     input  logic mode,
+    input  logic vddh_ok,
     output logic bias_en,
     output logic fast,
     output logic park,
@@ -26,13 +30,32 @@ module seq_standin #(
 
   state_t state;
   logic [5:0] count;
-  logic [1:0] en_flops;
+  logic [1:0] en_flops, ok_flops;
   logic [ModeFlops-2:0] mode_flops;
-  logic run, seen_fast, length_done, phase_reset_n, ready_falling;
+  logic not_idle, hold, hold_gate, run, gated_clock;
+  logic seen_fast, ok_seen, length_done, phase_reset_n, ready_falling;
 
-  // Clock enable in place of the clock gate
-  assign run = en || en_flops != 2'b00 || state != Idle;
+  // Clock gate: clk and (en or hold), hold a latch open in clk's low phase
+  assign not_idle  = en_flops != 2'b00 || ok_flops != 2'b00 || state != Idle;
+  assign hold_gate = !clk && (hold || not_idle);
+
+  generate
+    if (HoldOnGatedFall) begin : hold_flop
+      always_ff @(negedge gated_clock or negedge rst_n)
+        if (!rst_n) hold <= 1'b0;
+        else hold <= not_idle;
+    end else begin : hold_latch
+      always @(rst_n or hold_gate or not_idle)
+        if (!rst_n) hold = 1'b0;
+        else if (hold_gate) hold = not_idle;
+    end
+  endgenerate
+
+  assign run = !ClockStops || en || hold;
+  assign gated_clock = clk && run;
+
   assign seen_fast = mode_flops[ModeFlops-2];
+  assign ok_seen   = !WatchOk || ok_flops[1];
 
   always_comb
     case (state)
@@ -44,22 +67,24 @@ module seq_standin #(
     endcase
 
   // Synchronisers
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gated_clock or negedge rst_n)
     if (!rst_n) begin
       en_flops   <= '0;
+      ok_flops   <= '0;
       mode_flops <= '0;
-    end else if (run) begin
+    end else begin
       en_flops   <= {en_flops[0], en};
+      ok_flops   <= {ok_flops[0], vddh_ok};
       mode_flops <= (mode_flops << 1) | mode;
     end
 
   generate
     if (FastReset) begin : fast_with_reset
-      always_ff @(posedge clk or negedge rst_n)
+      always_ff @(posedge gated_clock or negedge rst_n)
         if (!rst_n) fast <= 1'b0;
-        else if (run) fast <= seen_fast;
+        else fast <= seen_fast;
     end else begin : fast_without_reset
-      always_ff @(posedge clk) if (run) fast <= seen_fast;
+      always_ff @(posedge gated_clock) fast <= seen_fast;
     end
   endgenerate
 
@@ -73,29 +98,30 @@ module seq_standin #(
   endgenerate
 
   // Phases
-  always_ff @(posedge clk or negedge phase_reset_n)
+  always_ff @(posedge gated_clock or negedge phase_reset_n)
     if (!phase_reset_n) begin
       state <= Idle;
       count <= '0;
-    end else if (run) begin
-      if (!en_flops[1]) begin
-        state <= Idle;
-        count <= '0;
-      end else if ((state == Settle || state == Ready) && seen_fast != fast) begin
-        state <= Settle;
-        count <= 6'd1;
-      end else if (state == Idle || length_done) begin
-        case (state)
-          Idle:    state <= Park;
-          Park:    state <= Bias;
-          Bias:    state <= Pre;
-          Pre:     state <= Settle;
-          default: state <= Ready;
-        endcase
-        count <= 6'd1;
-      end else if (state != Ready) begin
-        count <= count + 6'd1;
-      end
+    end else if (!en_flops[1]) begin
+      state <= Idle;
+      count <= '0;
+    end else if ((state == Pre || state == Settle || state == Ready) && !ok_seen) begin
+      state <= Bias;
+      count <= 6'd1;
+    end else if ((state == Settle || state == Ready) && seen_fast != fast) begin
+      state <= Settle;
+      count <= 6'd1;
+    end else if (state == Idle || (length_done && (state != Bias || ok_seen))) begin
+      case (state)
+        Idle:    state <= Park;
+        Park:    state <= Bias;
+        Bias:    state <= Pre;
+        Pre:     state <= Settle;
+        default: state <= Ready;
+      endcase
+      count <= 6'd1;
+    end else if (state != Ready && !length_done) begin
+      count <= count + 6'd1;
     end
 
   assign bias_en = state == Bias || state == Pre || state == Settle || state == Ready;

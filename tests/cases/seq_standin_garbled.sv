@@ -7,6 +7,7 @@ module rld_seq (
     input  logic rst_n,
     input  logic en,
     input  logic mode,
+    input  logic vddh_ok,
     output logic bias_en,
     output logic fast,
     output logic park,

@@ -15,7 +15,7 @@ module rld_seq_reset_tb;
   localparam int  AwakeCycles = 20;
   localparam int  PrintLimit  = 20;
 
-  logic [Trials-1:0] clk, rst_n, en, mode;
+  logic [Trials-1:0] clk, rst_n, en, mode, vddh_ok;
   wire  [Trials-1:0] bias_en, fast, park, pre, ready;
 
   for (genvar trial = 0; trial < Trials; trial++) begin : trials
@@ -24,6 +24,7 @@ module rld_seq_reset_tb;
         .rst_n  (rst_n[trial]),
         .en     (en[trial]),
         .mode   (mode[trial]),
+        .vddh_ok(vddh_ok[trial]),
         .bias_en(bias_en[trial]),
         .fast   (fast[trial]),
         .park   (park[trial]),
@@ -50,6 +51,7 @@ module rld_seq_reset_tb;
       if (with_clock) clk[trial] = trial == 0 ? 1'bx : draw();
       if (with_en) en[trial] = trial == 0 ? 1'bx : draw();
       mode[trial] = trial == 0 ? 1'bx : draw();
+      vddh_ok[trial] = trial == 0 ? 1'bx : draw();
       if (with_reset) rst_n[trial] = (trial == 0 || draw() === 1'bx) ? 1'bx : 1'b1;
     end
   endtask
@@ -79,6 +81,7 @@ module rld_seq_reset_tb;
     rst_n = 'x;
     en    = 'x;
     mode  = 'x;
+    vddh_ok = 'x;
 
     // Inputs unknown or random before reset
     while ($realtime < ResetNs - StepNs / 2.0) begin
@@ -97,7 +100,7 @@ module rld_seq_reset_tb;
       #(StepNs / 2.0);
     end
 
-    // Clock running, en low, mode still unknown or random
+    // Clock running, en low, mode and vddh_ok still unknown or random
     clk = '0;
     en  = '0;
     fork

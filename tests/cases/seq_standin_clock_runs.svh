@@ -1,0 +1,2 @@
+// Sequencer stand-in whose clock never stops
+`define SEQ_STANDIN_PARAMS .ClockStops(1'b0)
