@@ -17,7 +17,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists layout rules layout_png typical crossings test clean seq_flow model_params model_records plots
+.PHONY: all netlists layout rules layout_png typical crossings test clean seq_flow seq_idle model_params model_records plots
 
 all: typical
 
@@ -119,6 +119,10 @@ model_records:
 # Route the sequencer with the stock flow and print its figures
 seq_flow:
 	sh flow/seq_flow.sh
+
+# Idle current of the routed sequencer alone at ff, 85 C, VDDL 1.32 and 1.08 V (outside CI)
+seq_idle: build/netlist/rld_seq.spice
+	python3 scripts/seq_idle.py --netlist build/netlist/rld_seq.spice
 
 # Build from source, run the whole sign-off and print what is pending
 test:

@@ -26,6 +26,7 @@ python3 tests/test_model.py
 python3 tests/test_seq_tb.py
 python3 tests/test_seq_flow_report.py
 python3 tests/test_seq_netlist.py
+python3 tests/test_seq_idle.py
 
 # Run the whole sign-off of each configuration
 for config in signoff/*.toml; do
