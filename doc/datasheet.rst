@@ -358,12 +358,16 @@ Wake-up
    its feedback from the line; SETTLE then waits 6 cycles (fast) or 40
    (low-power) before ready rises.
 
-   The table gives each phase in rising clock edges, counted from the edge
-   that first samples en high (edge 0). ready rises exactly at SETTLE's end,
-   17 edges after en is sampled in fast mode and 63 in low-power mode, so
-   850 to 900 ns (fast) and 3150 to 3200 ns (low-power) after en rises at
-   20 MHz. The line itself is within 1 mV of vin before ready: 612 ns after
-   en at tt in fast mode (wake bench), during PRE.
+   The table gives each phase in clock edges, counted from the edge that
+   first samples en high (edge 0). While the sequencer is idle its clock is
+   stopped, and en starts it: en rising in a low phase of clk is sampled on
+   the next rising edge, and en rising while clk is high gives a clock edge
+   at once, which is then edge 0. ready rises exactly at SETTLE's end, 17
+   edges after en is sampled in fast mode and 63 in low-power mode, so 825
+   to 875 ns (fast) and 3125 to 3175 ns (low-power) after en rises at 20 MHz,
+   provided that vddh_ok is high by BIAS's end. The line itself is within
+   1 mV of vin before ready: 612 ns after en at tt in fast mode (wake bench),
+   during PRE.
 
    .. list-table::
       :header-rows: 1
@@ -397,11 +401,31 @@ Wake-up
         - from 17
         - from 63
 
-   An en pulse shorter than a clock period is either missed or taken as en
-   high for one cycle. In the second case the sequencer enters PARK for one
-   cycle and returns to IDLE: the amplifier is never biased and ready stays
-   low. en dropped in any phase returns the sequencer to IDLE two edges
-   later, and the next rise of en starts the whole sequence again.
+   Each clock edge that samples en high counts as one cycle of en. An en
+   pulse shorter than a clock period inside a low phase of clk is missed. A
+   pulse that starts a clock edge in a high phase, or meets a rising edge,
+   is en high for one cycle: the sequencer enters PARK for one cycle and
+   returns to IDLE, so the amplifier is never biased and ready stays low. A
+   pulse that does both (nearly a period long, starting in a high phase) is
+   en high for two cycles and also turns the bias on for one cycle, with the
+   amplifier parked. en dropped in any phase returns the sequencer to IDLE
+   two edges later, and the next rise of en starts the whole sequence again.
+
+VDDH good
+   vddh_ok comes from the VDDH detector, which en enables. It passes a
+   two-flop synchroniser like en. The wake-up runs PARK and BIAS as above,
+   but BIAS ends only once its count is done and vddh_ok is high: while
+   vddh_ok is low, the sequencer waits in BIAS with the amplifier parked,
+   the bias on and the line untouched, and PRE starts two edges after the
+   edge that first samples vddh_ok high. vddh_ok falling in PRE, SETTLE or
+   READY returns the sequencer to BIAS two edges after the edge that samples
+   it low: ready and pre fall, park rises and opens the output switch, the
+   bias stays on, and BIAS counts again. When vddh_ok returns, the wake-up
+   goes on through BIAS, PRE and SETTLE, so ready rises only while vddh_ok
+   is high, at least 12 edges after the edge that first samples it high in
+   fast mode and 46 in low-power mode. A low pulse of vddh_ok between two
+   rising edges of clk is not seen; one across a rising edge is vddh_ok low
+   for one cycle.
 
    The line holds while the amplifier wakes: it moves by at most 20 mV from
    en until the precharge starts, and it is within 5 mV of vin when PRE
@@ -424,8 +448,10 @@ Modes and mode changes
 Power-down
    en low returns the sequencer to IDLE: the bank steers iref to vss and
    pulls vbp to VDDH, node A and M9's gate are pulled to vss, and the output
-   and precharge switches open. The clock gate then closes, and only its
-   input stage sees the clock. The line keeps its charge: it steps by about
+   and precharge switches open. Once the synchronisers have cleared, the
+   sequencer's clock stops in a low phase of clk, and no cell of the
+   sequencer toggles while en stays low: clk reaches only one AND and one
+   NOR gate, whose outputs hold. The line keeps its charge: it steps by about
    25 mV at power-down (16 to 33 mV over the corners, schematic), because the
    output stage's two halves turn off a nanosecond apart before the output
    switch has opened, and it then holds behind the open switches. The next
@@ -609,8 +635,9 @@ shifters hold every control low, so the model powers down.
 
 Each corner has its own parameters in ``model/params`` (one macro,
 ``RLD_MODEL_PARAMS``), written by ``make model_params`` from the model bench
-on the extracted leaves. Read a corner's file before the driver, and add the
-kit's standard-cell models for the sequencer's clock gate and buffers:
+on the extracted leaves. The driver's vddh_ok is en while VDDH is on (the
+VDDH detector by its function). Read a corner's file before the driver, and
+add the kit's standard-cell models for the sequencer's clock-stop cells:
 
 .. code-block:: sh
 

@@ -23,14 +23,18 @@ module rld_driver #(
   `define RLD_MODEL_PARAMS .C_LINE_F(10e-12)
 `endif
 
-  logic bias_en, fast, park, pre;
+  logic bias_en, fast, park, pre, vddh_ok;
 
-  // Sequencer as synthesised, on VDDL
+  // VDDH detector by its function: enabled from en, high while VDDH is there
+  assign vddh_ok = en && vddh_on;
+
+  // Sequencer's RTL, on VDDL
   rld_seq sequencer (
       .clk    (clk),
       .rst_n  (rst_n),
       .en     (en),
       .mode   (mode),
+      .vddh_ok(vddh_ok),
       .bias_en(bias_en),
       .fast   (fast),
       .park   (park),
