@@ -662,8 +662,9 @@ it leaves out:
   amplifier wakes, and is kicked by a few mV as the switches change over at
   PRE's end (see the wake-up curve).
 * i_vddl covers the level shifters and detector only. The sequencer's own
-  VDDL current (up to 0.8 uA idle at ff_hot with the clock running) is not
-  in the model; the pd bench gives the whole IP's power-down current.
+  VDDL current (0.69 uA idle at ff, 85 C, VDDL 1.32 V, its clock stopped,
+  ``make seq_idle``) is not in the model; the pd bench gives the whole IP's
+  power-down current.
 * There is no noise, no temperature or supply dependence within a corner,
   and vin outside 0.8 to 1.6 V uses the nearer end's loop.
 

@@ -300,36 +300,260 @@ Standard-cell leakage three times the plan
 
 Clock buffer fanout
    The first split of the gated clock put ten flops on one buffer, beyond the
-   kit Liberty's fanout limit of 8. With the third mode stage there are 15
-   flops: the synchronisers and the three phase flops take one buffer (8),
-   ready and the count the other (7).
+   kit Liberty's fanout limit of 8. With the third mode stage there were 15
+   flops: the synchronisers and the three phase flops took one buffer (8),
+   ready and the count the other (7). These hand-placed buffers went with the
+   clock stop below; the stock flow's tree now splits the gated clock.
+
+Clock stop
+   The sequencer's clock is clk AND run, with run = en OR hold, each a kit
+   cell placed by hand (sg13g2_and2_1, sg13g2_or2_1). hold is a latch with
+   reset (sg13g2_dlhrq_1) whose D is the not-idle state (en_meta, en_sync,
+   ok_meta, ok_sync, bias_en or park high) and whose gate is NOR(clk,
+   NOR(hold, not-idle)), so it is open only while clk is low and hold or the
+   not-idle state is high. The clock runs until every synchroniser has
+   cleared and IDLE is reached, then stops in a low phase of clk. With en low
+   and the sequencer idle, clk reaches only the AND and the latch's NOR,
+   whose other inputs are low and high, so no output and no inner node of
+   the sequencer toggles. The clock gate of the plan, sg13g2_nor2b_1 of run_b
+   and clk, was not used: that cell inverts its B_N input inside, and the
+   inverter would toggle with clk while idle.
+
+   The stop cannot leave a runt. run changes inside a high phase only
+   through en, and only while hold is low. hold changes only while its latch
+   is open, in a low phase, and the not-idle state changes only after a
+   gated edge, while clk is high and holds the latch's gate low. The last
+   pulse before the stop is therefore whole.
+
+   The start may give one. en rising while clk is high starts a pulse at
+   once, which can be a runt when clk falls just after, and en falling in a
+   high phase before hold has risen ends a pulse early. Both happen only on
+   the first pulse after IDLE, where every flop's D equals its Q except
+   en_meta, mode_meta, mode_sync and fast (ok_meta's D is vddh_ok, low while
+   en is low, which can rise with en like en_meta's). Such a runt can leave
+   only those flops wrong or metastable, and none of them acts before
+   en_sync rises: en_sync takes en_meta on the next edge, which is whole,
+   the count is held at zero while bias_en is low, a mode change acts only
+   once the amplifier is awake, and fast sets only the bias bank's ratio,
+   which is off. The sequencer's bench counts the edges at every flop's
+   clock pin and checks D against Q while asleep; ``make seq_idle`` found
+   0.6917 uA with clk running and 0.6916 uA with clk held low (ff, 85 C,
+   VDDL 1.32 V), so the stopped clock leaves no toggling current.
+
+Clock stopped with en_meta set
+   As first planned, the latch's gate opened on run (NOR(clk, NOR(en,
+   hold))). An en pulse that ends inside a high phase of clk, after it has
+   started a pulse there or met a rising edge, clocks en_meta high, and
+   with en and hold low the latch never opened again: the clock stopped
+   with en_meta high, so en_sync's D was high, and the next wake-up moved
+   en_sync on its first, possibly runt, edge. The sequencer's bench found it
+   by its check that every flop but the four named holds D equal to Q while
+   asleep (seq_tb on the RTL with that gate in a scratch copy: 44 failures,
+   all in the short en pulse cases, the first "flop en_sync has D 1 and Q 0
+   while asleep"). The latch's gate now opens on the not-idle state as well,
+   so after such a pulse the clock runs on in whole pulses until every stage
+   has cleared, and the pulse is en high for one cycle (PARK for one cycle).
+
+Clock tree ahead of the gate
+   The stock flow's first run on the clock-stopped RTL built a clock tree on
+   clk itself as well as on the gated clock: three sg13g2_buf_4 ahead of the
+   AND and the latch's NOR and three delay buffers that balanced that tree
+   against the gated one, all toggling at 20 MHz while the sequencer sleeps,
+   and four dummy loads. That run also hung in the flow's final image step
+   after an error on a dummy load's open output, and was stopped by hand
+   after 10 minutes. The flow now builds its tree on gated_clock alone
+   (``-clk_nets``), without dummy loads, from sg13g2_buf_1, which leaks
+   5.90 nA with its input low against 10.96 nA for the sg13g2_buf_2 of the
+   earlier tree (single cells at ff, 85 C, VDDL 1.32 V, ``make seq_idle`` and
+   the same script on the earlier routed netlist).
+
+Routed netlist
+   The stock flow (``sh flow/seq_flow.sh`` on commit 1c99c64) routes 94 kit
+   cells with no routing violation:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells
+        - Count
+        - Why
+      * - sg13g2_dfrbpq_1
+        - 17
+        - synchronisers of en, vddh_ok (two each) and mode (three, fast the
+          last), the four state and output flops, the 6-bit count
+      * - sg13g2_dlhrq_1, sg13g2_and2_1, sg13g2_or2_1, sg13g2_nor2_1
+        - 1, 1, 1, 2
+        - the clock stop, placed by hand
+      * - sg13g2_buf_1
+        - 5
+        - the clock tree: a root and four leaves for 17 flops under the
+          fanout limit of 8
+      * - sg13g2_buf_1
+        - 2
+        - rst_n to 18 resets, fanout limit
+      * - sg13g2_buf_1
+        - 1
+        - pre to the port and eight gates, fanout limit
+      * - other gates
+        - 64
+        - synthesised next-state logic, count and compare, not-idle state
+
+   The 91 cells of the earlier routed netlist held 8 port buffers and 2
+   placement buffers, 5 sg13g2_buf_2 in the tree with a dummy load, and 3
+   delay cells for hold. Now
+   the flow buffers no port (DONT_BUFFER_PORTS, since the outputs drive
+   level shifters on the same macro) and repairs hold to zero slack
+   (HOLD_SLACK_MARGIN 0): it needed no delay cell. The slacks are the worst
+   of its slow and fast library corners with the 5% derate: setup 8.81 ns
+   (the bias_en output at the slow corner), hold 0.081 ns (mode_meta to
+   mode_sync at the fast corner), and 23.3 ns on the clock-gating check of
+   the latch's NOR.
+
+Idle current of the sequencer
+   ``make seq_idle`` (``scripts/seq_idle.py``) simulates the sequencer's
+   transistor netlist alone at ff, 85 C: its pins through kit buffers on a
+   bench supply, a fast wake-up, en low with mode left high, then the VDDL
+   current over 20 clock periods with clk running and 20 with clk held low.
+   It then runs every cell type alone in each state that the cells hold in
+   IDLE. Before is the synthesised netlist that the benches simulated
+   (commit e4547e6) and that commit's routed netlist, written as SPICE by
+   the same script; after is the routed netlist of commit 1c99c64.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Netlist (cells)
+        - VDDL 1.32 V: clk running / held low
+        - VDDL 1.08 V: clk running / held low
+      * - Before, synthesised (65)
+        - 0.828 / 0.540 uA
+        - 0.668 / 0.440 uA
+      * - Before, routed (91)
+        - 1.020 / 0.731 uA
+        - 0.821 / 0.593 uA
+      * - After, routed (94)
+        - 0.692 / 0.692 uA
+        - 0.560 / 0.561 uA
+
+   Its parts at 1.32 V, single cells in their idle states, add up to
+   0.668 uA against the 0.692 uA measured:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Cells
+        - Count
+        - Each (nA)
+        - All (nA)
+      * - sg13g2_dfrbpq_1, D and Q low
+        - 14
+        - 20.74
+        - 290.4
+      * - sg13g2_dfrbpq_1, D and Q high (mode flops)
+        - 3
+        - 25.83
+        - 77.5
+      * - sg13g2_dlhrq_1
+        - 1
+        - 14.89
+        - 14.9
+      * - sg13g2_buf_1 (tree, rst_n, pre)
+        - 8
+        - 5.71
+        - 45.7
+      * - synthesised and hand-placed gates
+        - 68
+        - 3.52
+        - 239.3
+
+   Before, the synthesised netlist's 15 flops leaked 326 nA and the clock
+   gate's latch toggling cost the 0.288 uA between its two figures; the
+   routed one added 10 sg13g2_buf_1 (8 at the ports), 5 sg13g2_buf_2 and 3
+   delay cells, 148 nA together. The whole IP's power-down current at ff_hot, estimated as the
+   pd bench's 0.848 uA less the synthesised sequencer's 0.828 uA plus the
+   new one's 0.692 uA, is about 0.71 uA: under the specification's 1 uA,
+   above the 0.6 uA goal. The pd bench was not run, since it needs the VDDH
+   detector's cell.
+
+Idle current above its goal
+   The goal left the sequencer about 0.5 uA of 0.6 uA. Its 17 flops and the
+   latch alone leak 0.383 uA at ff, 85 C, VDDL 1.32 V, and the kit has no
+   flop of lower leakage: a flop held in reset leaks 19.8 to 20.3 nA and one
+   with its clock high 19.5 nA, against 20.7 nA (scratch single-cell runs at
+   the same corner). None of these brought the rest down (scratch runs of
+   the flow's synthesis and of the whole flow): a clock tree without sink
+   clustering or with one clustering level (the same five buffers); the
+   flow's area script for ABC (99 cells at synthesis, against 86); the
+   phase compare as one comparison with a selected limit, the count held by
+   its carry-in, or as a cleared sum (92 to 107 cells). Every flop is needed
+   as the sequence stands: two for each synchroniser, three for mode, the
+   four outputs, and six for the 40 cycles of SETTLE in low-power mode. What
+   would reduce it is fewer flops (a count of 5 bits if no phase were longer
+   than 32 cycles, or a mode synchroniser of two stages) or gates of lower
+   leakage than the kit's standard cells.
+
+Running window of the idle measurement
+   The first version of ``scripts/seq_idle.py`` held clk low from 2551 ns,
+   inside the window from 1600 to 2600 ns that must see clk running, so the
+   last 49 ns of it measured a stopped clock. Its test found it: a stand-in
+   with 2.64 Mohm from VDDL to clk, which must draw half of 0.5 uA with clk
+   running, read 0.263 uA (``tests/test_seq_idle.py``). clk now runs to
+   2601 ns.
 
 Sequencer logic
 ---------------
 
 Short en pulses
    The sequencer's bench (seq_tb) defines what an en pulse shorter than a
-   clock period does. A pulse that a rising clock edge samples is taken as en
-   high for one cycle: the sequencer enters PARK for one cycle and returns to
-   IDLE, so bias_en, pre and ready never rise and the amplifier stays powered
-   down. A pulse between two edges leaves every output idle. The bench expects
-   exactly this, and the datasheet says so.
+   clock period does. Each clock edge that samples en high is a cycle of
+   en, and with the clock stopped en itself can give the edge: en rising
+   while clk is high clocks the sequencer at once. A pulse that starts such
+   an edge, or meets a rising edge of clk, is en high for one cycle: the
+   sequencer enters PARK for one cycle and returns to IDLE, so bias_en, pre
+   and ready never rise and the amplifier stays powered down. A pulse of
+   nearly a period that starts in a high phase and crosses the next rising
+   edge is seen twice, so bias_en also rises for one cycle with the
+   amplifier parked. A pulse inside a low phase leaves every output idle
+   and the clock stopped. The bench expects exactly this, and the datasheet
+   says so.
 
 fast in IDLE
    fast keeps the last synchronised mode while the sequencer is idle, because
-   the clock gate is closed; only rst_n clears it. It reaches only the bias
+   its clock is stopped; only rst_n clears it. It reaches only the bias
    bank's ratio, which is off in IDLE, so the bench expects it to hold.
 
-Clock buffers in the stock flow
-   The stock flow (``flow/seq_flow.sh``) removes the two clock buffers that
-   the RTL places by hand and builds its own tree from the clock gate's
-   output (5 buffers, none over the fanout limit of 8). The routed sequencer
-   therefore has a clock tree other than the one in the netlist that the
-   benches simulate; both meet timing. The flow's slacks are the worst of its
-   slow and fast library corners with a 5% derate: setup 8.71 ns (the bias_en
-   output at the slow corner) and hold 0.138 ns (ready's D pin at the fast
-   corner), with no routing violation (the detailed router went from 69 to
-   12 to 0).
+vddh_ok
+   vddh_ok passes two flops like en. BIAS ends only once its count is done
+   and ok_sync is high, and ok_sync low in PRE, SETTLE or READY returns the
+   sequencer to BIAS at once: ready and pre fall, park rises, bias_en stays
+   high and the count restarts, so the wake-up runs BIAS, PRE and SETTLE
+   again once vddh_ok is back. en low still returns to IDLE from any state.
+   The count is held at BIAS's last cycle while BIAS waits. Counting on, it
+   would wrap after 64 cycles in a long wait, and BIAS would then end up to
+   15 cycles after vddh_ok returns, by the phase of the wrap; held, BIAS ends
+   on the first edge that sees ok_sync high, and the count keeps its 6 bits.
+   A mode change while BIAS waits moves its length as it does in BIAS
+   itself. The sequencer's bench drives vddh_ok from a detector model that
+   follows en after 110 ns (35 ns for a quick one) and falls 40 ns after en,
+   gated by a VDDH-good level of its own; the line model's vddh_on stays
+   tied high, because the bench's vddh_ok is the sequencer's input and the
+   model has no sagging VDDH to follow.
+
+One netlist for every bench
+   The benches simulate the stock flow's routed netlist: ``make netlists``
+   runs the flow once (``sh flow/seq_flow.sh --copy``), keeps its Verilog
+   and GDS in ``build/seq/`` (the seq_flow bench empties the flow's own
+   folder when it starts), and writes the transistor-level subcircuit
+   (``flow/seq_spice.py``, which gives each dummy load's open output a net
+   of its own) and the co-simulation image from that Verilog. The plain
+   Yosys synthesis is gone; nothing needed it. The seq_flow bench runs the
+   flow again and compares its netlist with the kept one, cell by cell and
+   net by net whatever the nets' names (own row seq_netlist, at most 0
+   changes). Three runs from the same source gave the same netlist (``make
+   netlists``, ``sh flow/seq_flow.sh`` and ``signoff sim signoff/rld.toml
+   seq_flow`` on commit 1c99c64: 0 changes, the Verilog byte for byte; the
+   GDS differs only in the date in its header). From an empty build folder,
+   ``make netlists`` took 49 s, almost all of it the flow on two cores.
 
 Real-number model
 -----------------
@@ -806,6 +1030,24 @@ Operating point at ss_cold
    latch and flop to resolve at once. Every deck of the whole circuit now
    ramps VDDH, VDDL and the bench supply from 0 V in 20 ns, so the circuit
    starts from rest and the latches settle through the clamp and the reset.
+
+Sequencer bench with a stopped clock
+   The sequencer's bench compares its outputs 3 ns after each rising edge of
+   clk, away from every offset at which a case moves en (0 to 49 ns), with a
+   reference that counts the gated clock's edges: a rising edge of clk
+   passes while en or the reference's hold is high, hold follows the
+   not-idle state in every low phase, and en rising while clk is high and
+   hold is low is an edge of its own. en rising exactly as clk falls may or
+   may not give an edge, in the design as in the logic simulator, so the
+   reference keeps both readings until the outputs and edge counts tell
+   them apart. The edges are counted at every flop's clock pin: by name on
+   the RTL (its one gated clock), and on the routed netlist at each kit flop
+   found by type, written out by ``tests/seq_tb/netlist_probes.py``. Each
+   flop must see exactly the reference's edges between two comparisons,
+   the latch's gate must not open while asleep, and every flop but en_meta,
+   mode_meta, mode_sync and fast must hold D equal to Q there. One run of
+   the bench takes about 22 s on each design (3069 clock edges, the line
+   model's 0.05 ns step), and ``signoff sim`` of seq_tb 48 s.
 
 Measurement code
 ----------------

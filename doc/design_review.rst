@@ -6,9 +6,9 @@ planned, once more after the first cut was built, and again before every
 analog leaf was drawn. Each finding below gives the case that fails, its
 severity, the fix taken (or the reason for none), and the test or run that
 covers it. Rows R1 to R8 come from the first round, rows C1 to C4 from the
-second, rows D1 to D10 from the third, and rows E2, E7 and E8 from the
-fourth, whose other rows (E1, E3 to E6) concern the VDDH detector and the
-sequencer's idle clock, not built yet. The bench and row names are those of
+second, rows D1 to D10 from the third, and rows E2 to E5, E7 and E8 from
+the fourth, whose other rows (E1, E6) concern the VDDH detector, not built
+yet. The bench and row names are those of
 ``signoff/rld.toml`` unless a leaf's own configuration is named.
 
 .. list-table::
@@ -230,6 +230,42 @@ sequencer's idle clock, not built yet. The bench and row names are those of
        matches.
      - fault_precharge_gate against function_tt on the extracted switch
        (frame at tt: the line followed vin to 1.6 V while off).
+   * - E3
+     - The stock flow's routed sequencer (91 cells: port buffers, clock
+       buffers and hold delay cells) leaks more in IDLE than the synthesised
+       netlist that the benches simulated; swapped in before the clock
+       stops, power-down at ff_hot would pass the 1 uA limit.
+     - serious
+     - The benches simulate the flow's routed netlist, which has no port
+       buffer, no delay cell and a tree of sg13g2_buf_1 on the gated clock
+       alone, and the clock stops in IDLE. The seq_flow bench compares its
+       own routed netlist with the one simulated.
+     - Rows seq_netlist (0 changes), seq_route, seq_setup and seq_hold;
+       ``make seq_idle`` (0.692 uA at ff, 85 C, VDDL 1.32 V, clock running
+       or held low, against 0.828 and 1.020 uA before), and the pd row once
+       the VDDH detector is built.
+   * - E4
+     - "In IDLE every flop's D equals its Q except the first en stage" is
+       false: a mode change while asleep, or one or two edges after en
+       falls, leaves mode_meta, mode_sync or fast unequal, and a runt at the
+       clock's start can reach them.
+     - minor
+     - The rule reads: D equals Q except en_meta, mode_meta, mode_sync and
+       fast, none of which acts before en_sync rises. The clock-stop latch
+       also opens on the not-idle state, so that a short en pulse cannot
+       stop the clock with en_meta set.
+     - seq_bench: edges at every flop's clock pin and D against Q while
+       asleep, on the RTL and the routed netlist; cases with mode changed
+       while asleep and one and two edges after en falls, and en rising at
+       nine phases of clk.
+   * - E5
+     - Enabling the VDDH detector from bias_en deadlocks: bias_en needs
+       PARK, and PARK needs vddh_ok.
+     - minor
+     - The detector is enabled from en (``xvddh`` in rld_top), and the
+       sequencer takes vddh_ok only to end BIAS and to stay past it.
+     - seq_bench cases with vddh_ok low as en rises (the wait in BIAS, both
+       modes); the powerorder bench once the detector is built.
    * - E7
      - The shifter's bench instantiates the VDDL detector and the precharge
        switch; a shifter configuration that lists only rld_ls leaves them

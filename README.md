@@ -48,7 +48,7 @@ figure is taken over tt, ss_cold (2.97 V, 1.08 V, -40 C), ss_hot (2.97 V, 1.08 V
 ff_hot (3.63 V, 1.32 V, 85 C), or over the corners that a row names. The model's rows compare
 the real-number model with the transistors (the model bench fits it to the extracted circuit
 at each corner), and the sequencer's rows come from logic simulation of the RTL and the
-synthesised netlist and from the stock flow's routed layout. The verdicts were `SIGNOFF PASS`
+netlist and from the stock flow's routed layout. The verdicts were `SIGNOFF PASS`
 for all six configurations. `signoff/pending` lists only what is not built yet: the VDDH
 detector and its planted fault.
 
@@ -160,12 +160,12 @@ in a chip's simulation.
 | `cells/` | xschem leaf cells: rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect |
 | `layout/` | one Magic Tcl script for each drawn leaf (rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect) with the kit's device generators, and the drawing procedures they share (`draw.tcl`) |
 | `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules, run on every drawn leaf by `make rules` |
-| `rtl/rld_seq.sv` | the sequencer, synthesised by `flow/synth_seq.sh` onto the kit's standard cells |
+| `rtl/rld_seq.sv` | the sequencer, routed onto the kit's standard cells by the stock flow (`flow/seq_flow.sh`), whose netlist every bench simulates |
 | `model/` | the real-number model (`rld_model.sv`), the driver for chip simulations (`rld_driver.sv`), its benches, and each corner's fitted parameters (`params/`, written by `make model_params`) |
-| `flow/` | synthesis, the sequencer's transistor netlist writer, the co-simulation top level's writer and wrapper, and the stock-flow script with its configuration (`seq_flow.sh`, `seq_flow/`) |
+| `flow/` | the stock-flow script with its configuration (`seq_flow.sh`, `seq_flow/`), the routed netlist's reader and comparison, the sequencer's transistor netlist writer, and the co-simulation top level's writer and wrapper |
 | `spice/rld_top.spice` | the IP's top level, with the estimated wire loads between its blocks |
 | `benches/` | ngspice decks, one per bench of the six configurations |
 | `signoff/` | the six sign-off configurations, the locked limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
 | `tests/` | tests of the benches' own measurements, the model, the rule check and the co-simulation top; the sequencer's bench (`seq_tb/`) and reset test (`seq_reset/`); stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `scripts/` | the typical run, the crossings, the records on the model (`make model_records`) and the test command |
+| `scripts/` | the typical run, the crossings, the records on the model (`make model_records`), the sequencer's idle current (`make seq_idle`) and the test command |
 | `doc/` | datasheet, design review table, design notes, plots and a picture of each drawn leaf |
