@@ -45,15 +45,16 @@ module rld_seq (
   // the count is held at zero while bias_en is low, mode_change acts only once awake, and
   // fast only sets the bias bank's ratio, which is off while bias_en is low.
   //
-  // The latch's gate also opens on not_idle, not only on run, because an en pulse that ends
-  // inside a high phase can leave en_meta or ok_meta set with en and hold low again. That
-  // latch then opens in the next low phase, and the clock runs on with whole pulses until
-  // every stage has cleared (a short en pulse that was sampled is en high for one cycle).
-  // With the gate opened by run alone, such a pulse would stop the clock with en_meta high,
-  // and en_sync would take it on the first, possibly runt, edge of the next wake-up.
+  // The latch's gate opens on hold or not_idle, not on run: an en pulse that ends inside a
+  // high phase can leave en_meta or ok_meta set with en and hold low again. The latch then
+  // opens in the next low phase, and the clock runs on in whole pulses until every stage has
+  // cleared (each edge that sampled the pulse is a cycle of en). Opened by run alone, it would
+  // stop the clock with en_meta high, and en_sync would take it on the first, possibly runt,
+  // edge of the next wake-up.
   //
-  // clk reaches only an AND and a NOR. Neither has an inverter on its clk input, so with run
-  // and hold_gate low their outputs and inner nodes hold while clk runs.
+  // clk reaches only the AND and a NOR, neither with an inverter on its clk input. While idle
+  // their other inputs, run and hold_wake_b, sit low and high, so their outputs and inner
+  // nodes hold while clk runs.
   assign not_idle = en_meta || en_sync || ok_meta || ok_sync || bias_en || park;
 
   sg13g2_nor2_1 hold_wake (
