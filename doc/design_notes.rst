@@ -336,9 +336,10 @@ Clock stop
    the count is held at zero while bias_en is low, a mode change acts only
    once the amplifier is awake, and fast sets only the bias bank's ratio,
    which is off. The sequencer's bench counts the edges at every flop's
-   clock pin and checks D against Q while asleep; ``make seq_idle`` found
-   0.6917 uA with clk running and 0.6916 uA with clk held low (ff, 85 C,
-   VDDL 1.32 V), so the stopped clock leaves no toggling current.
+   clock pin and checks D against Q while asleep; ``make seq_idle`` on
+   commit bf086b4 found 0.6917 uA with clk running and 0.6916 uA with clk
+   held low (ff, 85 C, VDDL 1.32 V), so the stopped clock leaves no
+   toggling current.
 
 Clock stopped with en_meta set
    As first planned, the latch's gate opened on run (NOR(clk, NOR(en,
@@ -368,7 +369,7 @@ Clock tree ahead of the gate
    the same script on the earlier routed netlist).
 
 Routed netlist
-   The stock flow (``sh flow/seq_flow.sh`` on commit 1c99c64) routes 94 kit
+   The stock flow (``make netlists`` on commit bf086b4) routes 94 kit
    cells with no routing violation:
 
    .. list-table::
@@ -417,7 +418,7 @@ Idle current of the sequencer
    It then runs every cell type alone in each state that the cells hold in
    IDLE. Before is the synthesised netlist that the benches simulated
    (commit e4547e6) and that commit's routed netlist, written as SPICE by
-   the same script; after is the routed netlist of commit 1c99c64.
+   ``flow/seq_spice.py``; after is ``make seq_idle`` on commit bf086b4.
 
    .. list-table::
       :header-rows: 1
@@ -550,10 +551,11 @@ One netlist for every bench
    flow again and compares its netlist with the kept one, cell by cell and
    net by net whatever the nets' names (own row seq_netlist, at most 0
    changes). Three runs from the same source gave the same netlist (``make
-   netlists``, ``sh flow/seq_flow.sh`` and ``signoff sim signoff/rld.toml
-   seq_flow`` on commit 1c99c64: 0 changes, the Verilog byte for byte; the
-   GDS differs only in the date in its header). From an empty build folder,
-   ``make netlists`` took 49 s, almost all of it the flow on two cores.
+   netlists`` and ``signoff sim signoff/rld.toml seq_flow`` on commit
+   bf086b4, and ``make netlists`` again on 240c6ab, whose change is in
+   comments: 0 changes, the Verilog byte for byte; the GDS differs only in
+   the date in its header). From an empty build folder, ``make netlists``
+   took 54 s on bf086b4, almost all of it the flow on two cores.
 
 Real-number model
 -----------------
