@@ -5,7 +5,7 @@ export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/rld.toml
 
-LEAVES := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
+LEAVES := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect rld_vddh_detect
 NETLISTS := $(LEAVES:%=build/netlist/%.spice) build/netlist/rld_seq.spice
 COSIM := build/cosim/rld_top.spice build/cosim/rld_seq.vvp
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell

@@ -20,6 +20,7 @@ python3 tests/test_pre_bench.py
 python3 tests/test_vddl_detect_bench.py
 python3 tests/test_measures.py
 python3 tests/test_powerorder_bench.py
+python3 tests/test_vddh_detect_bench.py
 python3 tests/test_cosim.py
 python3 tests/test_rules.py
 python3 tests/test_model_measures.py

@@ -19,8 +19,8 @@ CHECKPOINTS = ["run_complete", "ready_low_l1", "ready_low_l2", "ready_low_l3", "
                "ready_or_line_l5", "ready_l6", "drop_ready_falls"]
 
 # Ready rises in level 5 (2.7 V), the line 0.4 mV and 0.2 mV from vin in levels
-# 5 and 6, ready falls 150 ns after VDDH begins to drop at 7 us
-GOOD = dict(t_ready_on="5.0u", t_ready_off="7.15u", t_flash="7.6u", flash_width=0,
+# 5 and 6, ready falls 150 ns after VDDH begins to drop at 7.5 us
+GOOD = dict(t_ready_on="5.0u", t_ready_off="7.65u", t_flash="8.1u", flash_width=0,
             err4="2m", err5="0.4m", err6="0.2m", driven=1)
 
 
@@ -101,17 +101,17 @@ class PowerOrderMeasures(FigureChecks, unittest.TestCase):
         self.assertEqual(figures.get("t_ready_fall_ns"), "failed")
 
     def test_ready_falls_just_in_time(self):
-        figures, checkpoints, _ = order(t_ready_off="7.29u")
+        figures, checkpoints, _ = order(t_ready_off="8.99u")
         self.assertFailures(figures, checkpoints, [])
-        self.assertNear(number(figures, "t_ready_fall_ns"), 290.5, 0.01)
+        self.assertNear(number(figures, "t_ready_fall_ns"), 1490.5, 0.01)
 
     def test_ready_falls_late(self):
-        figures, checkpoints, _ = order(t_ready_off="7.31u")
+        figures, checkpoints, _ = order(t_ready_off="9.01u")
         self.assertFailures(figures, checkpoints, ["drop_ready_falls"])
-        self.assertNear(number(figures, "t_ready_fall_ns"), 310.5, 0.01)
+        self.assertNear(number(figures, "t_ready_fall_ns"), 1510.5, 0.01)
 
     def test_ready_rises_again_after_the_drop(self):
-        figures, checkpoints, _ = order(t_flash="7.5u", flash_width="50n")
+        figures, checkpoints, _ = order(t_flash="8.0u", flash_width="50n")
         self.assertFailures(figures, checkpoints, ["drop_ready_falls"])
 
     def test_ready_open_fails(self):
@@ -120,7 +120,7 @@ class PowerOrderMeasures(FigureChecks, unittest.TestCase):
         self.assertGreaterEqual(number(figures, "failures"), 1)
 
     def test_run_cut_short_fails(self):
-        figures, checkpoints, _ = order(edit=lambda line: line.replace("tran 0.5n 7.8u", "tran 0.5n 6u"))
+        figures, checkpoints, _ = order(edit=lambda line: line.replace("tran 0.5n 9.3u", "tran 0.5n 6u"))
         self.assertEqual(checkpoints.get("run_complete"), "FAIL")
         self.assertGreaterEqual(number(figures, "failures"), 1)
         for level in range(1, 7):

@@ -12,5 +12,5 @@ vflash flash vss pwl(0 0 {t_flash} 0 {t_flash + 1n} {1.2 * (flash_width > 0)}
 + {t_flash + 1n + max(flash_width, 1n)} {1.2 * (flash_width > 0)} {t_flash + 2n + max(flash_width, 1n)} 0)
 .endif
 verror vout vin pwl(0 5m 3.3u 5m 3.301u {err4} 4.4u {err4} 4.401u {err5} 5.6u {err5} 5.601u 5m
-+ 5.7u 5m 5.701u {err6} 7.0u {err6} 7.001u 5m)
++ 5.7u 5m 5.701u {err6} 7.5u {err6} 7.501u 5m)
 .ends rld_top
