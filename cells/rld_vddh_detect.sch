@@ -102,7 +102,7 @@ T {supply switch: 4.6 uA drops under 20 mV, 0.7 % of a threshold} 80 -280 0 0 0.
 T {Divider: tap = 0.37 vs; RH shorted by MH while VDDH is not good sets the hysteresis} 0 -140 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 -40 0 0 {name=RT
 w=0.5e-6
-l=1339e-6
+l=1300e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -111,7 +111,7 @@ m=1
 }
 C {lab_pin.sym} 0 -70 0 1 {name=l29 lab=vs}
 C {lab_pin.sym} 0 -10 0 1 {name=l30 lab=tap}
-T {1339 um: with RB and RH 4.9 Mohm (bcs), 0.74 uA at 3.63 V} 40 -60 0 0 0.25 0.25 {}
+T {1300 um: with RB and RH 4.8 Mohm (bcs), 0.76 uA at 3.63 V} 40 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=RB
 w=0.5e-6
 l=810e-6
@@ -134,7 +134,7 @@ m=1
 }
 C {lab_pin.sym} 0 210 0 1 {name=l33 lab=h}
 C {lab_pin.sym} 0 270 0 1 {name=l34 lab=vss}
-T {65 um: rising 2.74 V, falling 2.57-2.60 V} 40 220 0 0 0.25 0.25 {}
+T {65 um: about 140 mV of hysteresis} 40 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 380 0 0 {name=MH
 l=0.45u
 w=1u
@@ -532,7 +532,7 @@ m=1
 }
 C {lab_pin.sym} 900 -10 0 1 {name=l191 lab=vs}
 C {lab_pin.sym} 900 50 0 1 {name=l192 lab=c2}
-T {Comparator on the collectors, tail from its own pair QR: not good (c2 below c1) drives o to vs} 2200 -1160 0 0 0.25 0.25 {}
+T {Comparator on the collectors, its tail set from VDDL: not good (c2 below c1) drives o to vs} 2200 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -1100 0 0 {name=MA1
 l=2u
 w=4u
@@ -583,62 +583,31 @@ C {lab_pin.sym} 2180 -680 0 0 {name=l205 lab=d1}
 C {lab_pin.sym} 2220 -710 0 1 {name=l206 lab=vs}
 C {lab_pin.sym} 2220 -650 0 1 {name=l207 lab=o}
 C {lab_pin.sym} 2220 -680 0 1 {name=l208 lab=vs}
-C {sg13g2_pr/npn13G2.sym} 2200 -540 0 0 {name=QR0
-model=npn13G2
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -540 0 0 {name=MBS
+l=0.13u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_pmos
 spiceprefix=X
-Nx="1 selft=0"
 }
-C {lab_pin.sym} 2180 -540 0 0 {name=l209 lab=tap}
-C {lab_pin.sym} 2220 -570 0 1 {name=l210 lab=pr}
-C {lab_pin.sym} 2220 -510 0 1 {name=l211 lab=er}
-C {lab_pin.sym} 2220 -540 0 1 {name=l212 lab=vss}
-T {QR: 2 units with RQ, (tap - Vbe) / RQ, 0.1-1.2 uA over corners and VDDH} 2280 -560 0 0 0.25 0.25 {}
-C {sg13g2_pr/npn13G2.sym} 2200 -400 0 0 {name=QR1
-model=npn13G2
-spiceprefix=X
-Nx="1 selft=0"
-}
-C {lab_pin.sym} 2180 -400 0 0 {name=l213 lab=tap}
-C {lab_pin.sym} 2220 -430 0 1 {name=l214 lab=pr}
-C {lab_pin.sym} 2220 -370 0 1 {name=l215 lab=er}
-C {lab_pin.sym} 2220 -400 0 1 {name=l216 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2200 -260 0 0 {name=RQ
+C {lab_pin.sym} 2180 -540 0 0 {name=l209 lab=enb}
+C {lab_pin.sym} 2220 -570 0 1 {name=l210 lab=vddl}
+C {lab_pin.sym} 2220 -510 0 1 {name=l211 lab=rb}
+C {lab_pin.sym} 2220 -540 0 1 {name=l212 lab=vddl}
+T {reference from VDDL, on while en is high} 2280 -560 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2200 -400 0 0 {name=RR
 w=0.5e-6
-l=440e-6
+l=510e-6
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {lab_pin.sym} 2200 -290 0 1 {name=l217 lab=er}
-C {lab_pin.sym} 2200 -230 0 1 {name=l218 lab=vss}
-T {RQ 440 um: holds the enabled current to 4.6 uA at ff, 85 C, 3.63 V} 2240 -280 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 -120 0 0 {name=MPR
-l=2u
-w=1u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2180 -120 0 0 {name=l219 lab=pr}
-C {lab_pin.sym} 2220 -150 0 1 {name=l220 lab=vs}
-C {lab_pin.sym} 2220 -90 0 1 {name=l221 lab=pr}
-C {lab_pin.sym} 2220 -120 0 1 {name=l222 lab=vs}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2200 20 0 0 {name=MPR2
-l=2u
-w=0.5u
-ng=1
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
-C {lab_pin.sym} 2180 20 0 0 {name=l223 lab=pr}
-C {lab_pin.sym} 2220 -10 0 1 {name=l224 lab=vs}
-C {lab_pin.sym} 2220 50 0 1 {name=l225 lab=nref}
-C {lab_pin.sym} 2220 20 0 1 {name=l226 lab=vs}
-T {half of QR into the NMOS reference} 2280 0 0 0 0.25 0.25 {}
+C {lab_pin.sym} 2200 -430 0 1 {name=l213 lab=rb}
+C {lab_pin.sym} 2200 -370 0 1 {name=l214 lab=nref}
+T {RR 510 um: (VDDL - Vgs) / RR, 0.1-0.5 uA; not from VDDH, so the comparator keeps its tail when VDDH sags} 2240 -420 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 160 0 0 {name=MNR
 l=4u
 w=1u
@@ -647,10 +616,10 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 160 0 0 {name=l227 lab=nref}
-C {lab_pin.sym} 2220 130 0 1 {name=l228 lab=nref}
-C {lab_pin.sym} 2220 190 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 2220 160 0 1 {name=l230 lab=vss}
+C {lab_pin.sym} 2180 160 0 0 {name=l215 lab=nref}
+C {lab_pin.sym} 2220 130 0 1 {name=l216 lab=nref}
+C {lab_pin.sym} 2220 190 0 1 {name=l217 lab=vss}
+C {lab_pin.sym} 2220 160 0 1 {name=l218 lab=vss}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2200 300 0 0 {name=MT
 l=4u
 w=1u
@@ -659,11 +628,49 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 2180 300 0 0 {name=l231 lab=nref}
-C {lab_pin.sym} 2220 270 0 1 {name=l232 lab=s}
-C {lab_pin.sym} 2220 330 0 1 {name=l233 lab=vss}
-C {lab_pin.sym} 2220 300 0 1 {name=l234 lab=vss}
+C {lab_pin.sym} 2180 300 0 0 {name=l219 lab=nref}
+C {lab_pin.sym} 2220 270 0 1 {name=l220 lab=s}
+C {lab_pin.sym} 2220 330 0 1 {name=l221 lab=vss}
+C {lab_pin.sym} 2220 300 0 1 {name=l222 lab=vss}
 T {tail, 1:1} 2280 280 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 440 0 0 {name=MNB
+l=8u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 440 0 0 {name=l223 lab=nref}
+C {lab_pin.sym} 2220 410 0 1 {name=l224 lab=pb}
+C {lab_pin.sym} 2220 470 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 2220 440 0 1 {name=l226 lab=vss}
+T {0.3/8: about a seventh of the tail} 2280 420 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 580 0 0 {name=MPB
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 580 0 0 {name=l227 lab=pb}
+C {lab_pin.sym} 2220 550 0 1 {name=l228 lab=vs}
+C {lab_pin.sym} 2220 610 0 1 {name=l229 lab=pb}
+C {lab_pin.sym} 2220 580 0 1 {name=l230 lab=vs}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2200 720 0 0 {name=MPU
+l=2u
+w=1u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 2180 720 0 0 {name=l231 lab=pb}
+C {lab_pin.sym} 2220 690 0 1 {name=l232 lab=vs}
+C {lab_pin.sym} 2220 750 0 1 {name=l233 lab=o}
+C {lab_pin.sym} 2220 720 0 1 {name=l234 lab=vs}
+T {pulls o to vs where the pair has no headroom (VDDH under about 1.8 V): not good} 2280 700 0 0 0.25 0.25 {}
 T {Output: o to ok2 (PMOS stage), blanked by st until the bias is up; nok sets the hysteresis; ok1 drives the VDDL side} 3300 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -1100 0 0 {name=CO
 l=1u
