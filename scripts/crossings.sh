@@ -22,14 +22,14 @@ if [ "${1:-}" = "--bench" ]; then
 fi
 
 # Write each configuration's copy with the crossing corners
-for name in rld rld_bias rld_ls rld_pre rld_vddl_detect; do
+for name in rld rld_bias rld_ls rld_pre rld_vddl_detect rld_vddh_detect; do
   { echo "include = \"signoff/$name.toml\""; cat signoff/crossings/corners.toml; } > $out/${name}_crossings.toml
 done
 
 # Each block's shortest bench: loop (amplifier, bias bank), ls (shifters, detector,
 # precharge step), wake (the whole circuit, sequencer acting), and each drawn leaf's
-# own bench
-benches="rld:loop rld:wake rld_bias:bias rld_ls:ls rld_pre:pre rld_vddl_detect:vddl_detect"
+# own bench (the VDDH detector's: thresholds, start-up, drops and currents)
+benches="rld:loop rld:wake rld_bias:bias rld_ls:ls rld_pre:pre rld_vddl_detect:vddl_detect rld_vddh_detect:vddh_detect"
 echo "Crossing runs: $(echo $benches | wc -w) benches at $(echo $corners | wc -w) corners"
 printf '%s\n' $benches | tr ':' ' ' | xargs -P 3 -n 2 sh "$0" --bench
 for pair in $benches; do cat $out/${pair#*:}.txt; done > $out/summary.txt
