@@ -12,7 +12,7 @@ STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 STDCELL_V := $(STDCELL)/verilog
 SEQ_PORTS := clk rst_n en mode vddh_ok bias_en fast park pre ready
 BENCHES := frame settle_fast settle_lp wake loop psrr offset power pd powerup
-DRAWN := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect
+DRAWN := rld_amp rld_bias rld_ls rld_pre rld_vddl_detect rld_vddh_detect
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
@@ -65,11 +65,12 @@ build/cosim/rld_seq.vvp: build/seq/rld_seq.v flow/rld_seq_cosim.v \
 layout: $(LAYOUTS)
 netlists: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/draw.tcl
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/rhigh_marks.py
 	@mkdir -p build/layout
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1
 	@test -s $@ || { cat build/layout/$*.log; echo "layout/$*.tcl wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/rhigh_marks.py $@
 
 # Measure two of the kit's rules on every drawn leaf
 rules: $(LAYOUTS)

@@ -540,6 +540,9 @@ drawn cells.
    * - rld_vddl_detect
      - 261.9 x 17.1 um
      - 4,478 um2
+   * - rld_vddh_detect
+     - 154.7 x 72.4 um
+     - 11,193 um2
 
 .. image:: rld_amp_layout.png
    :alt: Layout of the amplifier core: devices left, the four Cc units right
@@ -569,6 +572,13 @@ The precharge switch: PMOS fingers above, NMOS fingers below.
 
 The VDDL detector: the eight 30 um gates in one row, the pull-down and the
 MIM at the right.
+
+.. image:: rld_vddh_detect_layout.png
+   :alt: Layout of the VDDH detector: the npn array lower left, the resistor row right of it, transistors above
+
+The VDDH detector: the 36 npn13G2 units as one 6 x 6 array (lower left), the
+116 rhigh segments in one row beside it, the transistor rows above and CT
+at the right.
 
 Curves
 ------

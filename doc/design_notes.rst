@@ -169,9 +169,51 @@ configuration:
      - 98.1
      - the eight 0.3/30 um gates as one row in one well, the 14 um MIM beside
        it, the pull-down in a tie ring of its own
+   * - rld_vddh_detect
+     - 154.7 x 72.4
+     - 11,193
+     - 739.7
+     - the pair as one 6 x 6 array of the kit's npn13G2 cells sharing their
+       substrate rings, Q1's four units at (1,1) (4,1) (1,4) (4,4) so both
+       centroids are the centre; the eight rhigh resistors as 116 straight
+       0.5 um segments in one row (RL1 and RL2 side by side, vs ends
+       together); the mirror MP1 MP2 as one two-finger device round a shared
+       source, MA1 as two units about MA2 (A B A); CT right of the transistors
 
 The rule script found no LU.b or wide-metal violation on any of them (the
-farthest N+ point from a tie is 2.60, 3.30, 2.21 and 1.00 um).
+farthest N+ point from a tie is 2.60, 3.30, 2.21, 1.00 and 4.80 um).
+
+VDDH detector's long resistors
+   The kit's Magic generator draws a bent rhigh (snake 1) with a notch at
+   each bend that the kit's deck refuses (Rhi.a, Rhi.f, Sal.e) and that
+   Magic extracts as one device of another length. Each resistor is drawn
+   instead as an even number of equal straight segments in series (RT 40 x
+   32.5 um, RB 24 x 33.75, RH 2 x 32.5, R1 4 x 25, R2 10 x 36.2, RL1 and RL2
+   10 x 34, RR 16 x 31.875), both ends at the top. Netgen merges the series
+   segments, so the schematic keeps one device each and LVS matches. The
+   extracted cell carries each segment's two contact ends, a few hundred
+   ohms each against 0.1 to 3.8 MOhm; the segment counts follow the lengths,
+   so the divider's ratio is kept.
+
+rhigh without its implants
+   Magic writes rhigh with pSD but without nSD (7/0) and EXTBlock (111/0),
+   and its generator's ends have Metal2 pads under the minimum area (M2.d).
+   ``layout/rhigh_marks.py``, run by the layout rule after Magic, copies each
+   rhigh's pSD onto both layers, merged across the 0.48 um gaps (EXTB.b);
+   the segments are drawn with ``vias 0`` and their ends wired in the script.
+
+npn13G2 from the kit's cells
+   The transistors are the kit's own npn13G2 cells, read from sg13g2_pr.gds
+   with ``gds readonly true``; their substrate rings carry no contact, so
+   each row of rings gets a tie strip. The first drawing failed M2.c1 on 54
+   vias (a Metal2 line ending at its via's edge) and M2.d on the collector
+   drops; the drops are now 0.3 um wide from 0.05 um below their vias.
+
+MPX's gate strap
+   The generator's gate strap for the 0.15/40 um PMOS runs 0.145 um from
+   its widened source and drain pads (M1.b). MPX is drawn without strap,
+   its gate contacted on a poly tab above the middle.
+
 
 Bias bank currents 11% high
    With 2u/2u mirror units the bank's outputs (bench copies of M7, M6 and

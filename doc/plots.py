@@ -135,7 +135,7 @@ def read_wave(path):
     return dict(zip(names, columns))
 
 
-ANALOG_LEAVES = ("rld_amp", "rld_bias", "rld_ls", "rld_pre", "rld_vddl_detect")
+ANALOG_LEAVES = ("rld_amp", "rld_bias", "rld_ls", "rld_pre", "rld_vddl_detect", "rld_vddh_detect")
 
 
 def cells_view(path):
