@@ -209,6 +209,15 @@ npn13G2 from the kit's cells
    vias (a Metal2 line ending at its via's edge) and M2.d on the collector
    drops; the drops are now 0.3 um wide from 0.05 um below their vias.
 
+Extracted VDDH detector slower than its schematic
+   At tt the extracted detector (vddh_detect bench, VDDL 1.2 V) gives rise_v
+   2.772 V and fall_v 2.625 V, near the schematic's 2.77 and 2.63 V, but
+   t_on 551 ns and t_drop 739 ns against about 300 and 370 ns: the start_time
+   row (600 ns) keeps 49 ns at tt. The collectors, tap and vs carry 36 to 53
+   fF of wiring each on megohm resistors, c2 16 fF more than c1. Not yet
+   fixed: the slow corners and the whole circuit are still to be run on the
+   extracted cell.
+
 MPX's gate strap
    The generator's gate strap for the 0.15/40 um PMOS runs 0.145 um from
    its widened source and drain pads (M1.b). MPX is drawn without strap,
