@@ -412,7 +412,13 @@ Wake-up
    two edges later, and the next rise of en starts the whole sequence again.
 
 VDDH good
-   vddh_ok comes from the VDDH detector, which en enables. It passes a
+   vddh_ok comes from the VDDH detector (rld_vddh_detect), which en alone
+   enables: a bandgap of npn13G2 transistors on a divider of VDDH, high from
+   a rising threshold of 2.72 to 2.80 V and low below a falling one of 2.57
+   to 2.67 V (extracted, every corner, VDDL 1.08 and 1.32 V), with no
+   current in power-down and at most 3.8 uA while enabled. It takes 0.3 to
+   1.1 us from en to vddh_ok with VDDH in range, which the wake-up time
+   below includes. It passes a
    two-flop synchroniser like en. The wake-up runs PARK and BIAS as above,
    but BIAS ends only once its count is done and vddh_ok is high: while
    vddh_ok is low, the sequencer waits in BIAS with the amplifier parked,
@@ -458,13 +464,25 @@ Power-down
    wake precharges it.
 
 Power-up
-   VDDH may come up before VDDL. While VDDL is absent, a shared detector
-   clamps every level shifter to its off state, so the amplifier stays off
-   and both switches open (powerup bench, VDDH current with VDDL at 0). When
-   VDDL falls with VDDH up, the detector's output takes 4.6 to 8.4 us to
-   reach half of VDDH (detector bench), so power the driver down (en low)
-   before VDDL is removed. Do not drive vin above VDDH while VDDH ramps:
-   the precharge switch's PMOS body diode would tie vin to VDDH.
+   The supplies may come up in either order. While VDDL is absent, a shared
+   detector clamps every level shifter to its off state, so the amplifier
+   stays off and both switches open (powerup bench, VDDH current with VDDL
+   at 0). With VDDL, clk and en up first, the VDDH detector holds vddh_ok
+   low until VDDH passes its rising threshold (2.72 to 2.80 V over the
+   corners, extracted; 2.65 to 2.87 V with mismatch), so the sequencer waits
+   in BIAS with the line untouched and raises ready only once VDDH can run
+   the amplifier: held at 0, 1.8, 2.25, 2.45 and 2.7 V, ready stays low, and
+   at 2.97 V ready rises with the line within 1 mV of vin (powerorder bench,
+   every corner). If VDDH later drops below the falling threshold (2.57 to
+   2.67 V over the corners; 2.50 V at the lowest with mismatch), vddh_ok
+   falls and the sequencer opens the output switch and returns to BIAS; a
+   drop from READY to 2.3 V takes ready low within 1.5 us (0.5 to 1.2 us of
+   it the detector's response, extracted). When VDDL falls with VDDH up, the
+   VDDL detector's output takes 4.6 to 8.4 us to reach half of VDDH
+   (detector bench), so power the driver down (en low) before VDDL is
+   removed. Do not drive vin above VDDH while VDDH ramps: the precharge
+   switch's PMOS body diode would tie vin to VDDH through the source's
+   1 kohm.
 
 Precharge switch
    The switch's on-resistance is 85 to 253 ohm over vin = 0.8 to 1.6 V across

@@ -6,9 +6,8 @@ planned, once more after the first cut was built, and again before every
 analog leaf was drawn. Each finding below gives the case that fails, its
 severity, the fix taken (or the reason for none), and the test or run that
 covers it. Rows R1 to R8 come from the first round, rows C1 to C4 from the
-second, rows D1 to D10 from the third, and rows E2 to E5, E7 and E8 from
-the fourth, whose other rows (E1, E6) concern the VDDH detector, not built
-yet. The bench and row names are those of
+second, rows D1 to D10 from the third, and rows E1 to E8 from the fourth.
+The bench and row names are those of
 ``signoff/rld.toml`` unless a leaf's own configuration is named.
 
 .. list-table::
@@ -46,8 +45,9 @@ yet. The bench and row names are those of
      - park ties node A to the replica's gate through BIAS and PRE, so the
        output stage sits at its quiescent current and the line is charged by
        the precharge switch. The output switch of D1 later replaced this.
-     - Frame checkpoint off_isolation (fault_precharge_gate is caught there);
-       wake rows wake_hold and wake_precharge.
+     - Frame checkpoint off_isolation (fault_precharge_gate was caught there
+       first; it is now aimed at the switch's own row pre_step); wake rows
+       wake_hold and wake_precharge.
    * - R4
      - The level shifter's hv NMOS sees 0.18 to 0.24 V of overdrive at ss,
        -40 C and VDDL 1.08 V; with VDDH at 3.63 V a shifter sized on 0.3 V
@@ -218,6 +218,23 @@ yet. The bench and row names are those of
        fitted at the edge's final level. Three recorded attempts are in the
        design notes.
      - Row model_settle at every corner (1.4 to 2.0% worst of the edges).
+   * - E1
+     - The plan allowed vddh_ok's falling threshold down to 2.2 V, but with
+       vin at 1.6 V the line is 0.97 mV from vin at VDDH = 2.36 V and 1.79 mV
+       at 2.2 V at ss_cold: a droop to 2.25 V keeps ready high with the line
+       off. A row "ready not before 2.97 V" on a ramp depends on the ramp's
+       rate, and a threshold that is a ratio of VDDL can't hold the window.
+     - serious
+     - The detector (rld_vddh_detect) compares a divider of VDDH with a
+       bandgap of the kit's npn13G2 (a Brokaw pair, 4 and 32 units), so its
+       thresholds follow neither VDDL nor the corner's MOS: rising 2.72 to
+       2.80 V and falling 2.57 to 2.67 V over the corners and both ends of
+       VDDL, extracted. The powerorder bench holds VDDH at fixed levels
+       (0, 1.8, 2.25, 2.45, 2.7 and 2.97 V) and then drops it from READY to
+       2.3 V, so no figure depends on a ramp's rate.
+     - Row powerorder at every corner (0 failures; ready falls 0.5 to 1.2 us
+       after the drop); the detector's rows rise_threshold and
+       fall_threshold in ``signoff/rld_vddh_detect.toml``.
    * - E2
      - The planted precharge slip patched only the switch's schematic. Once
        the switch has a layout key, function_tt simulates the unpatched
@@ -228,8 +245,12 @@ yet. The bench and row names are those of
        drop to a track of on, joined to the NMOS gate's track, in the same
        change that gave the switch its layout key. LVS of the slipped copy
        matches.
-     - fault_precharge_gate against function_tt on the extracted switch
-       (frame at tt: the line followed vin to 1.6 V while off).
+     - fault_precharge_gate, now in ``signoff/rld_pre.toml`` and aimed at
+       the switch's own row pre_step on the extracted switch (the slip keeps
+       the PMOS on while the switch is off, and the pre bench's isolation
+       check sees the line follow vin, in seconds); it
+       was first caught by function_tt (frame at tt: the line followed vin to
+       1.6 V while off), which cost about 330 s of CI.
    * - E3
      - The stock flow's routed sequencer (91 cells: port buffers, clock
        buffers and hold delay cells) leaks more in IDLE than the synthesised
@@ -242,8 +263,8 @@ yet. The bench and row names are those of
        own routed netlist with the one simulated.
      - Rows seq_netlist (0 changes), seq_route, seq_setup and seq_hold;
        ``make seq_idle`` (0.692 uA at ff, 85 C, VDDL 1.32 V, clock running
-       or held low, against 0.828 and 1.020 uA before), and the pd row once
-       the VDDH detector is built.
+       or held low, against 0.828 and 1.020 uA before), and the pd row
+       (PDFIG).
    * - E4
      - "In IDLE every flop's D equals its Q except the first en stage" is
        false: a mode change while asleep, or one or two edges after en
@@ -265,7 +286,18 @@ yet. The bench and row names are those of
      - The detector is enabled from en (``xvddh`` in rld_top), and the
        sequencer takes vddh_ok only to end BIAS and to stay past it.
      - seq_bench cases with vddh_ok low as en rises (the wait in BIAS, both
-       modes); the powerorder bench once the detector is built.
+       modes); the powerorder bench, where en is up 5 us before VDDH reaches
+       2.97 V and ready rises only then.
+   * - E6
+     - The locked corners pair ss only with VDDL 1.08 V and ff only with
+       1.32 V, while the detector's thresholds must hold over 1.08 to 1.32 V
+       at every corner, and mismatch moves them.
+     - minor
+     - The threshold rows run at = {vddl = [1.08, 1.32]}, and two more rows
+       run 20 mismatch samples at each of the four corners.
+     - Rows rise_threshold, fall_threshold, rise_threshold_mismatch and
+       fall_threshold_mismatch of ``signoff/rld_vddh_detect.toml`` (80
+       samples: rising at most 2.87 V, falling at least 2.50 V, extracted).
    * - E7
      - The shifter's bench instantiates the VDDL detector and the precharge
        switch; a shifter configuration that lists only rld_ls leaves them
@@ -279,5 +311,5 @@ yet. The bench and row names are those of
      - minor
      - CI's time is measured on a clean clone with every configuration, and
        each configuration's time is given.
-     - CI time in the design notes (six configurations now; the VDDH
-       detector's comes with it).
+     - CI time in the design notes, with each of the seven configurations'
+       times.

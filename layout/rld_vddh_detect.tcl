@@ -164,7 +164,7 @@ resistor R1 4 25 e2 a5 e a4
 resistor R2 10 36.2 e a4 vss vss
 resistor RL1 10 34 c1 a2 vs a2
 resistor RL2 10 34 vs a2 c2 a1
-resistor RT 40 32.5 vs a2 tap a3
+resistor RT 40 32.375 vs a2 tap a3
 resistor RB 24 33.75 tap a3 h a4
 resistor RH 2 32.5 h a4 vss vss
 resistor RR 16 31.875 rb a5 nref a6
@@ -189,6 +189,22 @@ drop vs a2 119.5 8.9
 stack_m2_m5 123.0 3.95
 rect metal5 121.5 3.4 125.0 5.1
 drop tap a3 123.0 4.1
+
+# Hysteresis node's capacitor CH, 6 x 6 um, right of CT: top plate h on TopMetal1,
+# reached from the right, clear of the bottom plate's Metal5 (to x 139.7); bottom
+# plate vss on Metal5, down to the rail's metal1
+set cx 132.5
+box values [c $cx] [c $cy] [c $cx] [c $cy]
+magic::gencell sg13g2::cap_cmim CH w 6 l 6 doports 0
+stack_m2_m5 141.0 8.0
+rect metal5 140.69 7.69 141.31 8.31
+rect via5 140.69 7.69 141.31 8.31
+rect metal6 137.0 7.18 141.82 8.82
+drop h a4 141.0 8.15
+stack_m2_m5 135.5 3.95
+rect metal5 134.0 3.4 137.0 5.1
+rect metal2 135.35 0.85 135.65 4.25
+rect via1 135.4 0.9 135.6 1.1
 
 # ---------------------------------------------------------------------------------
 # NMOS row
@@ -229,7 +245,7 @@ mos MST sg13_hv_nmos 0.5 4 1 38.9 $nmos_y
 sd_at MST 0 st n9 [expr {$nmos_y + 0.25}]
 sd_at MST 1 vss vss [expr {$nmos_y + 0.25}]
 gate MST 0 nref n2
-mos MBK sg13_hv_nmos 0.3 0.45 1 44.6 $nmos_y
+mos MBK sg13_hv_nmos 2 0.45 1 44.6 $nmos_y
 sd_pad MBK 0 ok2 n8
 sd_pad MBK 1 vss vss
 gate MBK 0 st n9
@@ -285,6 +301,12 @@ mos NO sg13_lv_nmos 0.3 0.13 1 74.0 $nmos_y
 sd_pad NO 0 vddh_ok n8
 sd_pad NO 1 vss vss
 gate_at NO 73.65 x n6
+
+# MVD, vs to vss while en is low, right of the 1.2 V logic
+mos MVD sg13_hv_nmos 1 0.45 1 79.0 $nmos_y
+sd MVD 0 vs p3
+sd MVD 1 vss vss
+gate MVD 0 enb_h n1
 
 # vss rail: substrate ties under the NMOS row, metal2 to x 118, metal1 on to the array's end
 tie hvpsd hvpsc 0.8 0.8 67.5 1.2
@@ -344,7 +366,7 @@ mos MLP2 sg13_hv_pmos 0.3 1 1 62.7 $pmos_y
 sd_pad MLP2 0 en_h p2
 sd_pad MLP2 1 vddh vddh
 gate MLP2 0 enb_h t2
-mos MS sg13_hv_pmos 2 0.5 1 65.4 $pmos_y
+mos MS sg13_hv_pmos 2 1 1 65.4 $pmos_y
 sd MS 0 vs p3
 sd MS 1 vddh vddh
 gate MS 0 enb_h t2
@@ -404,7 +426,7 @@ jumper rb 73.2 a5 p5
 jumper ok1 54.4 n4 p5
 jumper vs 58.0 a2 p3
 jumper enb_h 64.6 n1 p1 t2
-jumper en_h 66.9 n3 p2 t1
+jumper en_h 67.5 n3 p2 t1
 jumper enb 68.8 n5 p4 t4
 jumper en 69.5 n2 t3
 jumper x 75.5 n6 p2 t1

@@ -31,11 +31,28 @@ python3 tests/test_seq_netlist.py
 python3 tests/test_seq_idle.py
 
 # Run the whole sign-off of each configuration
+# The whole driver's configuration runs beside the leaves' own: its longest runs
+# leave cores idle near its end, which the leaves' runs fill.
+run_config() {
+  name=$(basename "$1" .toml)
+  start=$(date +%s)
+  signoff run "$1" > "build/signoff.$name.log" 2>&1 || true
+  echo "$name took $(( $(date +%s) - start )) s" > "build/signoff.$name.time"
+}
+mkdir -p build
+run_config signoff/rld.toml &
+whole=$!
+for config in signoff/*.toml; do
+  case $config in *.limits.toml|signoff/rld.toml) continue ;; esac
+  run_config "$config"
+done
+wait $whole
 for config in signoff/*.toml; do
   case $config in *.limits.toml) continue ;; esac
-  echo "== signoff run $config"
   log=build/signoff.$(basename "$config" .toml).log
-  if signoff run "$config" 2>&1 | tee "$log"; then :; else status=1; fi
+  echo "== signoff run $config"
+  cat "$log"
+  cat "build/signoff.$(basename "$config" .toml).time"
   verdict=$(tail -n 1 "$log")
   case $verdict in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
