@@ -2,8 +2,10 @@
 #
 # A cell script sets the arrays level (track and rail heights, in um) and the list bars
 # (the rails among them), draws its devices with mos, wires every source, drain and gate
-# to a metal3 track or a metal2 rail with sd, sds and gate, joins tracks of one net with
-# jumper, and ends with draw_tracks, check_apart, its pins and write_cell.
+# to a metal3 track or a metal2 rail with sd, sds and gate (sd_at, sd_pad and gate_at
+# where a stripe or strap needs its via elsewhere), reaches Metal5 with stack_m2_m5,
+# joins tracks of one net with jumper, and ends with draw_tracks, check_apart, its pins
+# and write_cell.
 
 set verticals {}
 set jumpers {}
@@ -124,6 +126,52 @@ proc gate {name k net lev} {
     } else {
         drop $net $lev $x [expr {$y + 0.15}]
     }
+}
+
+# Source or drain stripe k through a via1 at height y
+proc sd_at {name k net lev y} {
+    global level
+    set x [stripe $name $k]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$level($lev) > $y} {
+        drop $net $lev $x [expr {$y - 0.15}]
+    } else {
+        drop $net $lev $x [expr {$y + 0.15}]
+    }
+}
+
+# Stripe k of a 0.3 um device through a metal1 pad below its diffusion
+# The stripe's own metal1 is too short to enclose a via1.
+proc sd_pad {name k net lev} {
+    global dev
+    set x [stripe $name $k]
+    set y $dev($name,y)
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.1}]
+    sd_at $name $k $net $lev [expr {$y - 0.25}]
+}
+
+# Gate strap to a net through a via1 at x, the strap lengthened to reach it
+proc gate_at {name x net lev} {
+    global dev level
+    set y [expr {$dev($name,y) + $dev($name,w) + 0.27}]
+    set left [expr {min($x - 0.15, [stripe $name 0])}]
+    set right [expr {max($x + 0.15, [stripe $name $dev($name,nf)])}]
+    rect metal1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    if {$level($lev) > $y} {
+        drop $net $lev $x [expr {$y - 0.15}]
+    } else {
+        drop $net $lev $x [expr {$y + 0.15}]
+    }
+}
+
+# Via stack from metal2 up to metal5, centred on x y
+proc stack_m2_m5 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Metal4 between tracks of one net

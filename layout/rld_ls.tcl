@@ -30,43 +30,6 @@ drc off
 load rld_ls -force
 box values 0 0 0 0
 
-# Source or drain stripe k through a via1 at height y
-proc sd_at {name k net lev y} {
-    global level
-    set x [stripe $name $k]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$level($lev) > $y} {
-        drop $net $lev $x [expr {$y - 0.15}]
-    } else {
-        drop $net $lev $x [expr {$y + 0.15}]
-    }
-}
-
-# Stripe k of a 0.3 um device through a metal1 pad below its diffusion
-# The stripe's own metal1 is too short to enclose a via1.
-proc sd_pad {name k net lev} {
-    global dev
-    set x [stripe $name $k]
-    set y $dev($name,y)
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.1}]
-    sd_at $name $k $net $lev [expr {$y - 0.25}]
-}
-
-# Gate strap to a net through a via1 at x, the strap lengthened to reach it
-proc gate_at {name x net lev} {
-    global dev level
-    set y [expr {$dev($name,y) + $dev($name,w) + 0.27}]
-    set left [expr {min($x - 0.15, [stripe $name 0])}]
-    set right [expr {max($x + 0.15, [stripe $name $dev($name,nf)])}]
-    rect metal1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$level($lev) > $y} {
-        drop $net $lev $x [expr {$y - 0.15}]
-    } else {
-        drop $net $lev $x [expr {$y + 0.15}]
-    }
-}
-
 # 1.2 V inverter, in_b from in
 # The lv pitch leaves no room for a gate drop between the stripes, so both gates drop
 # just left of the devices. MPI's source reaches its well tie on metal1, below the gate

@@ -27,52 +27,6 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load rld_vddh_detect -force
 box values 0 0 0 0
 
-# Stripe k through a via1 at height y
-proc sd_at {name k net lev y} {
-    global level
-    set x [stripe $name $k]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$level($lev) > $y} {
-        drop $net $lev $x [expr {$y - 0.15}]
-    } else {
-        drop $net $lev $x [expr {$y + 0.15}]
-    }
-}
-
-# Stripe k of a 0.3 um device through a metal1 pad below its diffusion
-proc sd_pad {name k net lev} {
-    global dev
-    set x [stripe $name $k]
-    set y $dev($name,y)
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.45}] [expr {$x + 0.13}] [expr {$y + 0.1}]
-    sd_at $name $k $net $lev [expr {$y - 0.25}]
-}
-
-# Gate strap to a net through a via1 at x, the strap lengthened to reach it
-# For the 1.2 V devices, whose finger pitch leaves no room for a drop between stripes.
-proc gate_at {name x net lev} {
-    global dev level
-    set y [expr {$dev($name,y) + $dev($name,w) + 0.27}]
-    set left [expr {min($x - 0.15, [stripe $name 0])}]
-    set right [expr {max($x + 0.15, [stripe $name $dev($name,nf)])}]
-    rect metal1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    if {$level($lev) > $y} {
-        drop $net $lev $x [expr {$y - 0.15}]
-    } else {
-        drop $net $lev $x [expr {$y + 0.15}]
-    }
-}
-
-# Via stack from metal2 up to metal5, centred on x y
-proc stack_m2_m5 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # ---------------------------------------------------------------------------------
 # Transistor pair: Q1 (4 units, c1, e) and Q2 (32 units, c2, e2) as one 6 x 6 array of
 # the kit's npn13G2 cells, Q1 at (1,1) (4,1) (1,4) (4,4): both centroids at the centre.

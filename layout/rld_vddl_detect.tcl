@@ -7,15 +7,6 @@ drc off
 load rld_vddl_detect -force
 box values 0 0 0 0
 
-# Via stack from metal2 up to metal5, centred on x y
-proc stack_m2_m5 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect metal4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via4 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 # Pull-up stack, MP1 to MP8 as one row of eight 30 um gates in series
 # One generator call with nf 8 shares each inner diffusion between two gates; those
 # stripes are s1 to s7 and stay unwired. Stripe 0 is MP1's source on vddh, stripe 8
