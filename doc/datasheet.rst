@@ -559,8 +559,8 @@ drawn cells.
      - 261.9 x 17.1 um
      - 4,478 um2
    * - rld_vddh_detect
-     - 154.7 x 72.4 um
-     - 11,193 um2
+     - 152.7 x 77.2 um
+     - 11,795 um2
 
 .. image:: rld_amp_layout.png
    :alt: Layout of the amplifier core: devices left, the four Cc units right
@@ -595,8 +595,8 @@ MIM at the right.
    :alt: Layout of the VDDH detector: the npn array lower left, the resistor row right of it, transistors above
 
 The VDDH detector: the 36 npn13G2 units as one 6 x 6 array (lower left), the
-116 rhigh segments in one row beside it, the transistor rows above and CT
-at the right.
+44 rhigh segments lying along x in one bank beside it, the transistor rows
+above, and CT and CH at the right.
 
 Curves
 ------

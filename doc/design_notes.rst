@@ -170,30 +170,42 @@ configuration:
      - the eight 0.3/30 um gates as one row in one well, the 14 um MIM beside
        it, the pull-down in a tie ring of its own
    * - rld_vddh_detect
-     - 154.7 x 72.4
-     - 11,193
-     - 739.7
+     - 152.7 x 77.2
+     - 11,795
+     - WIRING
      - the pair as one 6 x 6 array of the kit's npn13G2 cells sharing their
        substrate rings, Q1's four units at (1,1) (4,1) (1,4) (4,4) so both
-       centroids are the centre; the eight rhigh resistors as 116 straight
-       0.5 um segments in one row (RL1 and RL2 side by side, vs ends
-       together); the mirror MP1 MP2 as one two-finger device round a shared
-       source, MA1 as two units about MA2 (A B A); CT right of the transistors
+       centroids are the centre; the eight rhigh resistors as 44 straight
+       0.5 um segments lying along x in one bank (RL1 and RL2 side by side);
+       the mirror MP1 MP2 as one two-finger device round a shared source, MA1
+       as two units about MA2 (A B A); CT and CH right of the transistors
 
 The rule script found no LU.b or wide-metal violation on any of them (the
-farthest N+ point from a tie is 2.60, 3.30, 2.21, 1.00 and 4.80 um).
+farthest N+ point from a tie is 2.60, 3.30, 2.21, 1.00 and 5.99 um).
 
 VDDH detector's long resistors
    The kit's Magic generator draws a bent rhigh (snake 1) with a notch at
    each bend that the kit's deck refuses (Rhi.a, Rhi.f, Sal.e) and that
    Magic extracts as one device of another length. Each resistor is drawn
-   instead as an even number of equal straight segments in series (RT 40 x
-   32.375 um, RB 24 x 33.75, RH 2 x 32.5, R1 4 x 25, R2 10 x 36.2, RL1 and RL2
-   10 x 34, RR 16 x 31.875), both ends at the top. Netgen merges the series
-   segments, so the schematic keeps one device each and LVS matches. The
-   extracted cell carries each segment's two contact ends, a few hundred
-   ohms each against 0.1 to 3.8 MOhm; the segment counts follow the lengths,
-   so the divider's ratio is kept.
+   instead as an even number of equal straight segments in series, both
+   ends on one side. Netgen merges the series segments, so the schematic
+   keeps one device each and LVS matches. The extracted cell carries each
+   segment's two contact ends, a few hundred ohms each against 0.1 to 3.8
+   Mohm, and the divider's three resistors share one segment length near
+   enough that its ratio is kept.
+
+Extracted VDDH detector doubling the benches' run times
+   The first drawing had 116 upright segments of about 33 um in one row.
+   Extracted, each is a device with its own contact and thermal nodes, and
+   the detector then held a quarter of the whole circuit's devices: the
+   whole-circuit benches ran about twice as long as with the detector's
+   schematic (wake at tt: more than 153 s against 81 s, three runs side by
+   side), and CI's sign-off of the whole driver passed 30 minutes before its
+   rows were half done. The bank now lies along x with 44 segments of 32.5
+   to 101.25 um (RT 14 x 92.5, RB 8 x 101.25, RH 2 x 32.5, R1 2 x 50, R2
+   4 x 90.5, RL1 and RL2 4 x 85, RR 6 x 85), each end on a metal2 comb line
+   of its own left of the bank; the same wake ran in 106 s, and the cell
+   grew from 11,193 to 11,795 um2.
 
 rhigh without its implants
    Magic writes rhigh with pSD but without nSD (7/0) and EXTBlock (111/0),

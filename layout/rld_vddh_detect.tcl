@@ -84,50 +84,54 @@ jumper e2 38.2 r0e2 r1e2 r2e2 r3e2 r4e2 r5e2 a5
 jumper e 38.8 r1e r4e a4
 
 # ---------------------------------------------------------------------------------
-# Resistor array: every resistor in straight 0.5 um rhigh segments at 0.98 um pitch,
-# an even number of them in series so that both ends are at the top. Order: R1 R2 by
-# the pair, RL1 RL2 side by side with their vs ends together, then RT RB RH and RR.
-set res_x 41.0
+# Resistor bank: every resistor in straight 0.5 um rhigh segments lying along x, at
+# 0.98 um pitch down from y -6.4, an even number of them in series so that both ends
+# are at the left. Each end reaches its track on a metal2 line of its own, in a comb
+# left of the bank. Few long segments keep the extracted cell's device count down:
+# 44 in all, where 116 short ones doubled the whole-circuit benches' run times.
+# Order from the top: R1 R2 by the pair, RL1 RL2 together, then RT RB RH and RR.
+set res_left 50.6
 set res_top -6.4
 set res_k 0
-proc resistor {name n seg t1 lev1 t2 lev2} {
-    global res_x res_top res_k
-    set x0 [expr {$res_x + 0.98 * $res_k}]
-    set y0 [expr {$res_top - $seg - 0.86}]
-    box values [c $x0] [c $y0] [c $x0] [c $y0]
+proc resistor {name n seg t1 lev1 x1 t2 lev2 x2} {
+    global res_left res_top res_k
+    set yb [expr {$res_top - 0.98 * ($res_k + $n) + 0.48}]
+    set right [expr {$res_left + $seg + 0.86}]
+    box values [c $res_left] [c $yb] [c $res_left] [c $yb]
     magic::gencell sg13g2::rhigh $name w 0.5 l $seg nx $n guard 0 bar 0 vias 0 doports 0
-    # Series straps, bottom (0,1) (2,3) ..., top (1,2) (3,4) ...
+    select cell $name
+    rotate 90
+    select clear
+    # Series straps, right (0,1) (2,3) ..., left (1,2) (3,4) ...
     for {set k 0} {$k < $n - 1} {incr k} {
-        set xa [expr {$x0 + 0.98 * $k}]
+        set ya [expr {$yb + 0.98 * $k}]
         if {$k % 2 == 0} {
-            rect metal1 [expr {$xa + 0.02}] [expr {$y0 + 0.07}] [expr {$xa + 1.46}] [expr {$y0 + 0.23}]
+            rect metal1 [expr {$right - 0.23}] [expr {$ya + 0.02}] [expr {$right - 0.07}] [expr {$ya + 1.46}]
         } else {
-            rect metal1 [expr {$xa + 0.02}] [expr {$res_top - 0.23}] [expr {$xa + 1.46}] [expr {$res_top - 0.07}]
+            rect metal1 [expr {$res_left + 0.07}] [expr {$ya + 0.02}] [expr {$res_left + 0.23}] [expr {$ya + 1.46}]
         }
     }
-    # Ends up to their tracks
-    foreach k [list 0 [expr {$n - 1}]] net [list $t1 $t2] lev [list $lev1 $lev2] {
-        set x [expr {$x0 + 0.98 * $k + 0.25}]
-        rect metal1 [expr {$x - 0.2}] [expr {$res_top - 0.23}] [expr {$x + 0.2}] [expr {$res_top + 0.4}]
-        rect via1 [expr {$x - 0.1}] [expr {$res_top + 0.15}] [expr {$x + 0.1}] [expr {$res_top + 0.35}]
-        drop $net $lev $x [expr {$res_top + 0.1}]
+    # Ends, segments 0 and n-1 at the left, out on metal1 to their comb lines and up to
+    # their tracks
+    foreach k [list 0 [expr {$n - 1}]] net [list $t1 $t2] lev [list $lev1 $lev2] x [list $x1 $x2] {
+        set y [expr {$yb + 0.98 * $k + 0.25}]
+        rect metal1 [expr {$x - 0.15}] [expr {$y - 0.13}] [expr {$res_left + 0.23}] [expr {$y + 0.13}]
+        rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        drop $net $lev $x [expr {$y - 0.15}]
     }
     incr res_k $n
 }
-resistor R1 4 25 e2 a5 e a4
-resistor R2 10 36.2 e a4 vss vss
-resistor RL1 10 34 c1 a2 vs a2
-resistor RL2 10 34 vs a2 c2 a1
-resistor RT 40 32.375 vs a2 tap a3
-resistor RB 24 33.75 tap a3 h a4
-resistor RH 2 32.5 h a4 vss vss
-resistor RR 16 31.875 rb a5 nref a6
-set res_end [expr {$res_x + 0.98 * $res_k}]
-
-# RH's vss end (segment 99) onto the rail's metal1, beyond its metal2
-set x [expr {$res_x + 0.98 * 99 + 0.25}]
-rect via1 [expr {$x - 0.1}] 0.9 [expr {$x + 0.1}] 1.1
-rect metal2 [expr {$x - 0.1}] 0.85 [expr {$x + 0.1}] 1.15
+# Comb lines at 0.6 um pitch from x 41: on a track that two nets share, the one whose
+# other drops lie left (c1, e, e2) takes the left lines
+resistor R1 2 50 e2 a5 41.6 e a4 42.2
+resistor R2 4 90.5 e a4 42.8 vss vss 44.0
+resistor RL1 4 85 c1 a2 43.4 vs a2 45.2
+resistor RL2 4 85 vs a2 45.8 c2 a1 46.4
+resistor RT 14 92.5 vs a2 47.0 tap a3 47.6
+resistor RB 8 101.25 tap a3 48.2 h a4 48.8
+resistor RH 2 32.5 h a4 49.4 vss vss 44.6
+resistor RR 6 85 rb a5 50.0 nref a6 41.0
+set res_end [expr {$res_left + 101.25 + 0.86}]
 
 # Start-up capacitor CT, 7.5 x 7.5 um, right of the transistors: top plate vs on
 # TopMetal1, bottom plate tap on Metal5
@@ -265,7 +269,7 @@ gate MVD 0 enb_h n1
 # vss rail: substrate ties under the NMOS row, metal2 to x 118, metal1 on to the array's end
 tie hvpsd hvpsc 0.8 0.8 67.5 1.2
 tie psd psc 69.0 0.8 75.5 1.2
-rect metal1 0.5 0.5 [expr {$res_end + 0.5}] 1.5
+rect metal1 0.5 0.5 [expr {max($res_end, 137.0) + 0.5}] 1.5
 rect metal2 0.5 0.5 118.0 1.5
 via1_row 0.5 118.0 0.65
 

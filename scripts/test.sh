@@ -11,24 +11,31 @@ make netlists
 echo "== own rule check on the drawn leaves"
 make rules || status=1
 
-# Test the benches' own measurements
+# Test the benches' own measurements, all at once: each is one process, most of them
+# one ngspice or Icarus run at a time; any failure stops the run before the sign-off
 echo "== measurement tests"
-python3 tests/test_block_measures.py
-python3 tests/test_bias_bench.py
-python3 tests/test_ls_bench.py
-python3 tests/test_pre_bench.py
-python3 tests/test_vddl_detect_bench.py
-python3 tests/test_measures.py
-python3 tests/test_powerorder_bench.py
-python3 tests/test_vddh_detect_bench.py
-python3 tests/test_cosim.py
-python3 tests/test_rules.py
-python3 tests/test_model_measures.py
-python3 tests/test_model.py
-python3 tests/test_seq_tb.py
-python3 tests/test_seq_flow_report.py
-python3 tests/test_seq_netlist.py
-python3 tests/test_seq_idle.py
+mkdir -p build/tests
+tests="test_block_measures test_bias_bench test_ls_bench test_pre_bench
+  test_vddl_detect_bench test_measures test_powerorder_bench test_vddh_detect_bench
+  test_cosim test_rules test_model_measures test_model test_seq_tb test_seq_flow_report
+  test_seq_netlist test_seq_idle"
+pids=""
+for test in $tests; do
+  python3 "tests/$test.py" > "build/tests/$test.log" 2>&1 &
+  pids="$pids $!"
+done
+failed=""
+set -- $pids
+for test in $tests; do
+  if wait "$1"; then verdict=passed; else verdict=FAILED; failed="$failed $test"; fi
+  shift
+  echo "-- $test: $verdict"
+  cat "build/tests/$test.log"
+done
+if [ -n "$failed" ]; then
+  echo "measurement tests failed:$failed"
+  exit 1
+fi
 
 # Run the whole sign-off of each configuration
 # The whole driver's configuration runs beside the leaves' own: its longest runs

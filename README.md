@@ -9,7 +9,9 @@ its output switch, enables the bias while the amplifier settles on its own outpu
 precharges the line to the input, then connects the amplifier to the line and raises ready
 once the line has settled. The amplifier is a two-stage Miller design whose
 nulling resistor is a triode MOS driven from a replica of the second stage, so that its
-resistance follows 1/gm5 in both modes and at every corner.
+resistance follows 1/gm5 in both modes and at every corner. A VDDH-good detector, enabled by
+en, holds the wake-up until VDDH can run the amplifier, so the supplies may come up in either
+order.
 
 ```
    VDDL domain (1.2 V)            |             VDDH domain (3.3 V)
@@ -29,6 +31,8 @@ resistance follows 1/gm5 in both modes and at every corner.
                                   |             |  +v--------+                                      |
                                   |             +--| rld_pre |--------------------------------------+--> vout
                                   |                +---------+ transmission gate, closed while pre      10 pF
+
+  vddh_ok (to rld_seq) <-- rld_vddh_detect <-- VDDH, enabled by en: a bandgap of npn13G2 on a divider of VDDH
 ```
 
 ## Results
@@ -137,8 +141,9 @@ The project needs:
 
 - `signoff`, the sign-off command. It judges every row of `signoff/rld.toml` (the whole driver,
   kind models) and of each drawn leaf's configuration (`signoff/rld_amp.toml`,
-  `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml`, `rld_vddl_detect.toml`, kind analog: DRC, LVS
-  and the extracted leaf) over the corners and mismatch. Its last line is the verdict, and only
+  `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml`, `rld_vddl_detect.toml`,
+  `rld_vddh_detect.toml`, kind analog: DRC, LVS and the extracted leaf) over the corners and
+  mismatch. Its last line is the verdict, and only
   `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the
   pending list, `signoff/pending`.
 - ngspice 45 (with its d_cosim code model for Icarus), xschem, Magic, Yosys (with read_slang),
@@ -157,15 +162,15 @@ in a chip's simulation.
 
 | Path | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect |
-| `layout/` | one Magic Tcl script for each drawn leaf (rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect) with the kit's device generators, and the drawing procedures they share (`draw.tcl`) |
+| `cells/` | xschem leaf cells: rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect, rld_vddh_detect |
+| `layout/` | one Magic Tcl script for each drawn leaf (rld_amp, rld_bias, rld_ls, rld_pre, rld_vddl_detect, rld_vddh_detect) with the kit's device generators, the drawing procedures they share (`draw.tcl`), and `rhigh_marks.py`, which adds the implant layers that Magic leaves off rhigh |
 | `layout/rule_check.py` | the project's own check of LU.b and the wide-metal spacing rules, run on every drawn leaf by `make rules` |
 | `rtl/rld_seq.sv` | the sequencer, routed onto the kit's standard cells by the stock flow (`flow/seq_flow.sh`), whose netlist every bench simulates |
 | `model/` | the real-number model (`rld_model.sv`), the driver for chip simulations (`rld_driver.sv`), its benches, and each corner's fitted parameters (`params/`, written by `make model_params`) |
 | `flow/` | the stock-flow script with its configuration (`seq_flow.sh`, `seq_flow/`), the routed netlist's reader and comparison, the sequencer's transistor netlist writer, and the co-simulation top level's writer and wrapper |
 | `spice/rld_top.spice` | the IP's top level, with the estimated wire loads between its blocks |
-| `benches/` | ngspice decks, one per bench of the six configurations |
-| `signoff/` | the six sign-off configurations, the locked limits, the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
+| `benches/` | ngspice decks, one per bench of the seven configurations |
+| `signoff/` | the seven sign-off configurations, the locked limits (the macro's, `rld_top.limits.toml`, copied ahead of its configuration), the pending list, and the crossing corners (`signoff/crossings/`, outside CI) |
 | `tests/` | tests of the benches' own measurements, the model, the rule check and the co-simulation top; the sequencer's bench (`seq_tb/`) and reset test (`seq_reset/`); stand-ins (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `scripts/` | the typical run, the crossings, the records on the model (`make model_records`), the sequencer's idle current (`make seq_idle`) and the test command |
 | `doc/` | datasheet, design review table, design notes, plots and a picture of each drawn leaf |
