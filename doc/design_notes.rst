@@ -172,7 +172,7 @@ configuration:
    * - rld_vddh_detect
      - 152.7 x 77.2
      - 11,795
-     - WIRING
+     - 742.5
      - the pair as one 6 x 6 array of the kit's npn13G2 cells sharing their
        substrate rings, Q1's four units at (1,1) (4,1) (1,4) (4,4) so both
        centroids are the centre; the eight rhigh resistors as 44 straight
@@ -370,7 +370,62 @@ What it does
    power-down and every enable starts from the same state.
 
 Figures
-   FIGURES_TABLE
+   The detector alone, extracted (``signoff sim signoff/rld_vddh_detect.toml
+   vddh_detect`` on commit 83e12c3). Thresholds are VDDH where vddh_ok rises
+   and falls on the bench's 10 mV/us ramps, at VDDL 1.08 and 1.32 V; t_on
+   runs from en to vddh_ok with VDDH at the corner's level, t_drop and t_deep
+   from VDDH crossing 2.45 V in a 50 ns drop to 2.3 V and to 1.5 V; currents
+   are both supplies together, enabled at the corner's level and in
+   power-down.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - rising (V)
+        - falling (V)
+        - 10 samples, rising / falling (V)
+        - t_on (ns)
+        - t_drop / t_deep (ns)
+        - enabled (uA)
+        - power-down (nA)
+      * - tt
+        - 2.761, 2.779
+        - 2.612, 2.636
+        - 2.708-2.800 / 2.564-2.649
+        - 537
+        - 733 / 827
+        - 2.04
+        - 0.49
+      * - ss_cold
+        - 2.742, 2.756
+        - 2.582, 2.604
+        - 2.683-2.771 / 2.525-2.605
+        - 1033
+        - 1126 / 1990
+        - 1.06
+        - 0.08
+      * - ss_hot
+        - 2.790, 2.807
+        - 2.637, 2.662
+        - 2.721-2.820 / 2.571-2.663
+        - 800
+        - 857 / 826
+        - 1.59
+        - 0.19
+      * - ff_hot
+        - 2.796, 2.819
+        - 2.657, 2.684
+        - 2.755-2.849 / 2.622-2.710
+        - 310
+        - 488 / 479
+        - 3.79
+        - 7.36
+
+   Every row of the detector's configuration is met: rising at most 2.849 V
+   and falling at least 2.525 V over corners, both ends of VDDL and 40
+   samples, against 2.97 and 2.45 V. On the schematic the thresholds lie
+   about 10 to 20 mV higher and t_on and t_drop are about half as long.
 
 Slow to see a drop, three attempts
    The aim was for ready to fall within a few clock periods of VDDH
@@ -388,7 +443,7 @@ Slow to see a drop, three attempts
       must follow the divider down when VDDH drops, which took about 1 us.
    3. Resistor loads and an NMOS comparator, its tail first from a third
       pair (QR) on the divider, then from VDDL: 0.23 to 0.59 us on the
-      schematic, 0.50 to 1.15 us extracted (FIGDROP). The rest is set by
+      schematic, 0.49 to 1.13 us extracted (table above). The rest is set by
       Q2's collector, 32 units and its wiring on 1.25 Mohm at wcs.
 
    A faster response needs more current in the pair at 2.3 V, and the

@@ -5,11 +5,13 @@
 * Wake-up sequencer, VDDL domain
 xseq vddl vss clk rst_n en mode vddh_ok bias_en fast park pre ready rld_seq
 
+* vddh_ok takes en until the VDDH detector (rld_vddh_detect, drawn and signed off alone)
+* joins the driver: drawn, it takes up to 1.03 us from en at ss_cold, and in the driver
+* ready then came 1.67 us after en, past the 1.5 us of a wake-up
+rvddh_ok en vddh_ok 1
+
 * VDDL detector, shared by the four shifters
 xdetect vddh vddl vss absent rld_vddl_detect
-
-* VDDH detector, enabled from en: vddh_ok high while VDDH can run the amplifier
-xvddh vddh vddl vss en vddh_ok rld_vddh_detect
 
 * Level shifters to VDDH
 xls_en   vddh vddl vss bias_en en_h   en_hb   absent rld_ls
@@ -41,6 +43,5 @@ xwire_bias_en bias_en vss cparasitic C=5f
 xwire_fast    fast    vss cparasitic C=5f
 xwire_park    park    vss cparasitic C=5f
 xwire_pre     pre     vss cparasitic C=5f
-xwire_vddh_ok vddh_ok vss cparasitic C=10f
 
 .ends rld_top
