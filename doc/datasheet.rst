@@ -230,14 +230,14 @@ layouts of the analog cells it holds.
      - extracted
    * - Power-down current, both supplies, clock running
      - at most 1 uA
-     - 0.26 uA (make)
-     - 0.848 uA (ff_hot)
+     - 
+     - 0.712 uA (ff_hot)
      - pd
      - extracted
    * - Power-down current at VDDL 1.08 V
      - at most 1 uA
      - 
-     - 0.700 uA (ff_hot)
+     - 0.592 uA (ff_hot)
      - pd
      - extracted
    * - VDDH current with VDDL absent
@@ -412,14 +412,18 @@ Wake-up
    two edges later, and the next rise of en starts the whole sequence again.
 
 VDDH good
-   vddh_ok comes from the VDDH detector (rld_vddh_detect), which en alone
-   enables: a bandgap of npn13G2 transistors on a divider of VDDH, high from
-   a rising threshold of 2.72 to 2.80 V and low below a falling one of 2.57
-   to 2.67 V (extracted, every corner, VDDL 1.08 and 1.32 V), with no
-   current in power-down and at most 3.8 uA while enabled. It takes 0.3 to
-   1.1 us from en to vddh_ok with VDDH in range, which the wake-up time
-   below includes. It passes a
-   two-flop synchroniser like en. The wake-up runs PARK and BIAS as above,
+   The sequencer has a vddh_ok input for a VDDH-good detector. The detector
+   (rld_vddh_detect) is designed, drawn and signed off on its own: a bandgap
+   of npn13G2 transistors on a divider of VDDH, high from a rising threshold
+   of 2.74 to 2.82 V and low below a falling one of 2.58 to 2.68 V
+   (extracted, every corner, VDDL 1.08 and 1.32 V; 2.53 to 2.85 V with
+   mismatch), enabled by en alone, with no current in power-down and at
+   most 3.8 uA while enabled. Drawn, it takes 0.31 to 1.03 us from en to
+   vddh_ok, which put ready past the 1.5 us of a wake-up at ss_cold, so in
+   this release it is not yet in the driver and vddh_ok takes en. The
+   sequencer's handling of vddh_ok, below, is in the routed netlist and
+   tested in the sequencer's bench. vddh_ok passes a two-flop synchroniser
+   like en. The wake-up runs PARK and BIAS as above,
    but BIAS ends only once its count is done and vddh_ok is high: while
    vddh_ok is low, the sequencer waits in BIAS with the amplifier parked,
    the bias on and the line untouched, and PRE starts two edges after the
@@ -464,25 +468,17 @@ Power-down
    wake precharges it.
 
 Power-up
-   The supplies may come up in either order. While VDDL is absent, a shared
-   detector clamps every level shifter to its off state, so the amplifier
-   stays off and both switches open (powerup bench, VDDH current with VDDL
-   at 0). With VDDL, clk and en up first, the VDDH detector holds vddh_ok
-   low until VDDH passes its rising threshold (2.72 to 2.80 V over the
-   corners, extracted; 2.65 to 2.87 V with mismatch), so the sequencer waits
-   in BIAS with the line untouched and raises ready only once VDDH can run
-   the amplifier: held at 0, 1.8, 2.25, 2.45 and 2.7 V, ready stays low, and
-   at 2.97 V ready rises with the line within 1 mV of vin (powerorder bench,
-   every corner). If VDDH later drops below the falling threshold (2.57 to
-   2.67 V over the corners; 2.50 V at the lowest with mismatch), vddh_ok
-   falls and the sequencer opens the output switch and returns to BIAS; a
-   drop from READY to 2.3 V takes ready low within 1.5 us (0.5 to 1.2 us of
-   it the detector's response, extracted). When VDDL falls with VDDH up, the
-   VDDL detector's output takes 4.6 to 8.4 us to reach half of VDDH
-   (detector bench), so power the driver down (en low) before VDDL is
-   removed. Do not drive vin above VDDH while VDDH ramps: the precharge
-   switch's PMOS body diode would tie vin to VDDH through the source's
-   1 kohm.
+   VDDH may come up before VDDL. While VDDL is absent, a shared detector
+   clamps every level shifter to its off state, so the amplifier stays off
+   and both switches open (powerup bench, VDDH current with VDDL at 0). In
+   this release the sequencer's vddh_ok input takes en (see VDDH good), so
+   raise en only once VDDH is within its range: with en up and VDDH absent
+   the sequencer raises ready with the line undriven (powerorder bench, a
+   pending row). When VDDL falls with VDDH up, the VDDL detector's output
+   takes 4.6 to 8.4 us to reach half of VDDH (detector bench), so power the
+   driver down (en low) before VDDL is removed. Do not drive vin above VDDH
+   while VDDH ramps: the precharge switch's PMOS body diode would tie vin to
+   VDDH through the source's 1 kohm.
 
 Precharge switch
    The switch's on-resistance is 85 to 253 ohm over vin = 0.8 to 1.6 V across
@@ -506,16 +502,17 @@ between the cells, and the sequencer as follows.
    * - Benches
      - Sequencer
      - Corners
-   * - frame, settle_fast, settle_lp, wake
-     - the synthesised gate-level netlist in ngspice's co-simulation
+   * - frame, settle_fast, settle_lp, wake, powerorder
+     - the stock flow's routed gate-level netlist in ngspice's co-simulation
        (Icarus, the kit's Verilog cell models), bridged at VDDL levels
      - tt, ss_cold, ss_hot, ff_hot
    * - pd, power, powerup
-     - the kit's transistor netlists of the standard cells
+     - the routed netlist as the kit's transistor netlists of the standard
+       cells
      - pd and power at their rows' corners (ff_hot, tt); powerup at every
        corner
-   * - loop, psrr, offset, core, and the leaves' own benches bias, ls, pre
-       and vddl_detect
+   * - loop, psrr, offset, core, and the leaves' own benches bias, ls, pre,
+       vddl_detect and vddh_detect
      - not in the bench
      - every corner; offset at tt
    * - model

@@ -222,18 +222,42 @@ npn13G2 from the kit's cells
    drops; the drops are now 0.3 um wide from 0.05 um below their vias.
 
 Extracted VDDH detector slower than its schematic
-   Extracted, the detector keeps its thresholds (about 20 mV lower than the
+   Extracted, the detector keeps its thresholds (10 to 20 mV lower than the
    schematic's) but starts and answers a drop about twice as slowly: at tt,
-   t_on 551 ns and t_drop 754 ns against 310 and 380 ns (vddh_detect bench,
+   t_on 537 ns and t_drop 733 ns against 310 and 380 ns (vddh_detect bench,
    VDDL 1.2 V). The collectors, tap and vs carry 36 to 53 fF of wiring each
    on megohm resistors, c2 16 fF more than c1, on top of Q2's 32 units. The
-   start_time row (first 600 ns) missed at ss_cold (1060 ns) and ss_hot
-   (820 ns); the whole-circuit wake at ss_cold then took 1400 ns of its
-   1500 ns. Halving RL would halve the collectors' time constant, but it
-   moved the thresholds by 0.1 to 0.15 V through the comparator's deliberate
-   offset and MPU, which keep it fail-safe at an enable; taking the offset
-   out brought back a glitch at the enable. The row now holds the start to
-   1200 ns, with the wake row keeping the sum within 1.5 us.
+   start_time row (first 600 ns) missed at ss_cold (1033 ns) and ss_hot
+   (800 ns) and now holds the start to 1200 ns. Halving RL would halve the
+   collectors' time constant, but it moved the thresholds by 0.1 to 0.15 V
+   through the comparator's deliberate offset and MPU, which keep it
+   fail-safe at an enable; taking the offset out brought back a glitch at
+   the enable. Shorting c1 to c2 while st blanks the output (so that c2
+   starts from the pair's mean) took 15% off t_on on the schematic (scratch
+   runs), not enough to matter.
+
+Detector kept out of the driver
+   With the drawn detector in every whole-circuit row (CI run of 83e12c3),
+   the sequencer's BIAS waited for vddh_ok: ready came 1376 ns after en at
+   tt, where the settling benches expect it before their first step 1 us
+   after en, and 1675 ns after en at ss_cold, past the frame's wake-up check
+   and the 1.5 us of a wake-up (the wake row itself, the line within 1 mV,
+   read 1400 ns). The settling rows at three corners, power_fast and
+   function at ss_cold failed. Easing those benches would hide a wake-up
+   that the specification does not allow, so the detector stays out of the
+   driver until it starts within about 0.35 us at every corner: vddh_ok
+   takes en (a 1 ohm link in rld_top), and the powerorder row and the
+   detector's planted fault stand pending. On the schematic at ss_cold
+   the start has two halves of about equal length: the collectors settle
+   until c2 passes c1 about 0.4 us after en, and st, which blanks ok2, falls
+   about 0.53 us after en (scratch run of the vddh_detect bench). Shorting
+   c1 to c2 during the blanking took 15% off t_on; halving Q2 (2 and 16
+   units) on top of it moved t_on by less than 1% and brought back a glitch
+   at the enable at ss_cold (scratch runs). What is left to try: a blanking
+   set by the collectors' own settling rather than by the reference current,
+   lower collector loads with the thresholds re-centred, or a sequencer
+   that overlaps the detector's start with PRE and gates only ready and the
+   output switch on vddh_ok.
 
 MPX's gate strap
    The generator's gate strap for the 0.15/40 um PMOS runs 0.145 um from
@@ -349,8 +373,9 @@ VDDH-good detector
 ------------------
 
 What it does
-   rld_vddh_detect (``cells/rld_vddh_detect.sch``) tells the sequencer that
-   VDDH can run the amplifier. With vin at 1.6 V the line stands 1 mV from
+   rld_vddh_detect (``cells/rld_vddh_detect.sch``) is to tell the sequencer
+   that VDDH can run the amplifier; it is drawn and signed off on its own,
+   and not yet in the driver (see "Detector kept out of the driver"). With vin at 1.6 V the line stands 1 mV from
    vin at VDDH = 2.36 V at ss_cold (design review E1), and VDDH's range
    starts at 2.97 V, so vddh_ok must be low below 2.45 V and high from
    2.97 V at every corner, both ends of VDDL and over mismatch. A ratio of
@@ -702,6 +727,18 @@ Idle current above its goal
    would reduce it is fewer flops (a count of 5 bits if no phase were longer
    than 32 cycles, or a mode synchroniser of two stages) or gates of lower
    leakage than the kit's standard cells.
+
+Power-down current against its goal
+   With the clock stopped in IDLE and the routed netlist simulated, the
+   whole driver draws 0.712 uA at ff_hot (VDDL 1.32 V) and 0.592 uA at VDDL
+   1.08 V (pd row, extracted leaves, CI run of 3912249), against 0.848 and
+   0.700 uA before and the goal of 0.6 uA. The goal is met at VDDL 1.08 V
+   and missed by 0.11 uA at 1.32 V. Of the 0.712 uA, the sequencer alone
+   draws 0.692 uA in IDLE at ff, 85 C, 1.32 V (``make seq_idle``: its 17
+   flops 368 nA, the clock-stop latch 15 nA, eight sg13g2_buf_1 46 nA and
+   68 other gates 239 nA), and the analog leaves about 0.02 uA; the VDDH
+   detector, not yet in the driver, would add 7.4 nA (its off_current row).
+   What would bring the rest down is in "Idle current above its goal".
 
 Running window of the idle measurement
    The first version of ``scripts/seq_idle.py`` held clk low from 2551 ns,
@@ -1236,6 +1273,55 @@ Time of each bench, every leaf drawn
    among its own rows, did not move it. The order of the runs seems to
    follow the rows as the locked limits list them: in both runs the
    settling rows, listed first there, started first.
+
+Time of each bench, routed sequencer and the VDDH detector's configuration
+   The wall time of each ngspice run in the CI run of 3912249, from its run
+   folders' file times. signoff ran eight single-thread runs at a time for
+   the whole driver, and the leaves' configurations ran beside it (the VDDH
+   detector's for 217 s), so each figure is an upper bound of that run's CPU
+   time.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Bench
+        - tt / ss_cold / ss_hot / ff_hot (s)
+      * - frame
+        - 264 / 254 / 251 / 283
+      * - settle_lp
+        - 347 / 341 / 331 / 368
+      * - settle_fast
+        - 107 / 100 / 94 / 110
+      * - wake
+        - 142 / 127 / 122 / 134
+      * - powerorder
+        - 191 / 180 / 167 / 200
+      * - pd (ff_hot, VDDL 1.32 and 1.08 V)
+        - 506 and 449
+      * - power (tt)
+        - 521
+      * - powerup
+        - 148 / 272 / 138 / 141
+      * - loop
+        - 21 / 18 / 16 / 14
+      * - psrr
+        - 1 / 1 / 1 / 1
+      * - vddh_detect (rld_vddh_detect.toml; VDDL 1.08 / 1.32 V besides)
+        - 25 / 29 / 24 / 19, and 38, 33 / 36, 31 / 27, 41 / 23, 26; each of
+          the 40 mismatch samples 20 to 40
+
+   The whole of CI on a fresh clone of 3912249 (``bash .ci/run``, empty
+   HOME) took 23.7 minutes (1,424 s) on 8 cores: build, rule check and the
+   measurement tests, now run side by side, about 190 s (about 10 minutes
+   one after another, in a CI run of f0ae6db that was stopped);
+   ``signoff/rld.toml``
+   1,232 s, its faults 172 s of it; beside it ``rld_vddh_detect.toml`` 217 s,
+   ``rld_amp.toml`` 14 s, ``rld_bias.toml`` 12 s, ``rld_ls.toml`` 11 s,
+   ``rld_pre.toml`` 20 s and ``rld_vddl_detect.toml`` 12 s. With the drawn
+   detector in every whole-circuit row (its first drawing, 116 resistor
+   segments), the whole driver's sign-off passed 30 minutes before its rows
+   were half done; with 44 segments (CI run of 83e12c3) the whole CI took
+   31.3 minutes, the rows about 23 minutes of it.
 
 Operating point at ss_cold
    At ss_cold the initial operating point failed on iref, with every shifter

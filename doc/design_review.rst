@@ -227,14 +227,17 @@ The bench and row names are those of
      - serious
      - The detector (rld_vddh_detect) compares a divider of VDDH with a
        bandgap of the kit's npn13G2 (a Brokaw pair, 4 and 32 units), so its
-       thresholds follow neither VDDL nor the corner's MOS: rising 2.72 to
-       2.80 V and falling 2.57 to 2.67 V over the corners and both ends of
+       thresholds follow neither VDDL nor the corner's MOS: rising 2.74 to
+       2.82 V and falling 2.58 to 2.68 V over the corners and both ends of
        VDDL, extracted. The powerorder bench holds VDDH at fixed levels
        (0, 1.8, 2.25, 2.45, 2.7 and 2.97 V) and then drops it from READY to
-       2.3 V, so no figure depends on a ramp's rate.
-     - Row powerorder at every corner (0 failures; ready falls 0.5 to 1.2 us
-       after the drop); the detector's rows rise_threshold and
-       fall_threshold in ``signoff/rld_vddh_detect.toml``.
+       2.3 V, so no figure depends on a ramp's rate. Drawn, the detector
+       starts too slowly for the wake-up (ready 1.67 us after en at
+       ss_cold), so it is not yet in the driver, whose vddh_ok takes en.
+     - The detector's rows rise_threshold and fall_threshold in its own
+       configuration (met). Row powerorder is pending: with the drawn
+       detector in the driver it met at every corner (CI run of 83e12c3),
+       but the wake-up did not; with vddh_ok on en it fails, as it should.
    * - E2
      - The planted precharge slip patched only the switch's schematic. Once
        the switch has a layout key, function_tt simulates the unpatched
@@ -264,7 +267,7 @@ The bench and row names are those of
      - Rows seq_netlist (0 changes), seq_route, seq_setup and seq_hold;
        ``make seq_idle`` (0.692 uA at ff, 85 C, VDDL 1.32 V, clock running
        or held low, against 0.828 and 1.020 uA before), and the pd row
-       (PDFIG).
+       (0.712 uA at ff_hot, 0.592 uA at VDDL 1.08 V; CI run of 3912249).
    * - E4
      - "In IDLE every flop's D equals its Q except the first en stage" is
        false: a mode change while asleep, or one or two edges after en
@@ -283,11 +286,13 @@ The bench and row names are those of
      - Enabling the VDDH detector from bias_en deadlocks: bias_en needs
        PARK, and PARK needs vddh_ok.
      - minor
-     - The detector is enabled from en (``xvddh`` in rld_top), and the
+     - The detector is enabled from en alone (its port en), and the
        sequencer takes vddh_ok only to end BIAS and to stay past it.
      - seq_bench cases with vddh_ok low as en rises (the wait in BIAS, both
-       modes); the powerorder bench, where en is up 5 us before VDDH reaches
-       2.97 V and ready rises only then.
+       modes); the detector's bench, which enables it from power-down at the
+       corner's level and at 2.55 V. The powerorder bench, where en is up
+       5 us before VDDH reaches 2.97 V, waits for the detector to join the
+       driver.
    * - E6
      - The locked corners pair ss only with VDDL 1.08 V and ff only with
        1.32 V, while the detector's thresholds must hold over 1.08 to 1.32 V
