@@ -956,7 +956,7 @@ specification's ranges that no locked corner pairs: loop (amplifier and bias
 bank, with 20 mismatch samples) and wake (the whole circuit, sequencer acting,
 in co-simulation) from ``signoff/rld.toml``, and each drawn leaf's own bench
 from its configuration: bias, ls (shifter, VDDL detector and the precharge
-switch's step), pre and vddl_detect. The corners are in
+switch's step), pre, vddl_detect and vddh_detect. The corners are in
 ``signoff/crossings/corners.toml``, which ``scripts/crossings.sh`` adds to a
 copy of each configuration: slow and cold (as ss_cold), fast and hot at
 2.97 V and VDDL 1.08 V, slow transistors with fast passives and fast
@@ -1103,6 +1103,86 @@ VDDL, and the detector's current is the larger of VDDL 1.08 and 1.32 V. In
 the 20 mismatch samples the low-power Rz gm5 reached 1.20 at the slow cold
 crossing with fast passives, against the band's 1.25. The crossing runs took
 13.4 minutes on 8 cores (57 minutes of CPU).
+
+The VDDH detector's bench joined the crossings with the detector drawn (``make
+crossings`` on dbfaf01, whose circuits are 3912249's, 11 minutes on 8 cores):
+every row of every bench met at every crossing, the detector's own rows with
+its 10 mismatch samples at each crossing as well. Its figures (extracted;
+thresholds the worse of VDDL 1.08 and 1.32 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - rising / falling (V)
+     - 10 samples: highest rising / lowest falling (V)
+     - t_on (ns)
+     - t_drop / t_deep (ns)
+     - enabled (uA)
+   * - ss, -40 C, 2.97 V, 1.08 V
+     - 2.756 / 2.582
+     - 2.771 / 2.525
+     - 1033
+     - 1126 / 1990
+     - 1.06
+   * - ff, 85 C, 2.97 V, 1.08 V
+     - 2.819 / 2.657
+     - 2.827 / 2.593
+     - 489
+     - 516 / 485
+     - 2.72
+   * - ss, -40 C, fast passives
+     - 2.770 / 2.600
+     - 2.778 / 2.545
+     - 659
+     - 714 / 1576
+     - 1.64
+   * - ff, 85 C, slow passives
+     - 2.801 / 2.637
+     - 2.831 / 2.593
+     - 499
+     - 776 / 784
+     - 2.44
+   * - sf, -40 C
+     - 2.755 / 2.585
+     - 2.776 / 2.542
+     - 624
+     - 856 / 1122
+     - 1.69
+   * - sf, 85 C
+     - 2.804 / 2.637
+     - 2.824 / 2.586
+     - 483
+     - 673 / 623
+     - 2.40
+   * - fs, -40 C
+     - 2.756 / 2.589
+     - 2.777 / 2.546
+     - 621
+     - 821 / 2059
+     - 1.72
+   * - fs, 85 C
+     - 2.805 / 2.641
+     - 2.826 / 2.589
+     - 482
+     - 647 / 695
+     - 2.45
+   * - ss, -40 C, 3.63 V, 1.08 V
+     - 2.756 / 2.582
+     - 2.771 / 2.525
+     - 742
+     - 1283 / 2087
+     - 1.30
+   * - sf, -40 C, 3.63 V, 1.08 V
+     - 2.755 / 2.585
+     - 2.768 / 2.529
+     - 590
+     - 1012 / 1244
+     - 1.64
+
+The start and the responses are slowest at the cold slow corner with slow
+passives, where they also set the pending state of the detector in the
+driver (see the VDDH-good detector's notes).
 
 Simulation
 ----------
