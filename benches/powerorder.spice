@@ -140,7 +140,7 @@ else
 end
 
 * Check the drop from READY: ready falls within 1.5 us, the time a wake-up may take, and
-* stays low (the detector's response at 2.3 V takes up to 0.9 us at ss_cold, so 6 clock
+* stays low (the drawn detector takes up to 1.13 us to answer a drop to 2.3 V, so 6 clock
 * periods, the aim, is not reached: design notes, the VDDH-good detector)
 let t_drop = level_end[5]
 let t_fall = -1

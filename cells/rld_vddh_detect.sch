@@ -180,7 +180,7 @@ spiceprefix=X
 }
 C {lab_pin.sym} 0 490 0 1 {name=l45 lab=vs}
 C {lab_pin.sym} 0 550 0 1 {name=l46 lab=tap}
-T {7.5 um MIM over RT: tap follows vs steps at once (the 38 bases load tap with about 0.2 pF)} 40 500 0 0 0.25 0.25 {}
+T {7.5 um MIM across RT: tap follows vs steps at once (the 36 bases load tap with about 0.2 pF)} 40 500 0 0 0.25 0.25 {}
 T {Brokaw pair on the divider: at the trip I(Q1) = I(Q2) and tap = Vbe + 2 (R2/R1) VT ln 8, about 1 V with zero slope in temperature} 900 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/npn13G2.sym} 900 -1100 0 0 {name=Q10
 model=npn13G2
@@ -871,7 +871,7 @@ C {lab_pin.sym} 3280 720 0 0 {name=l293 lab=enb}
 C {lab_pin.sym} 3320 690 0 1 {name=l294 lab=ok1}
 C {lab_pin.sym} 3320 750 0 1 {name=l295 lab=vss}
 C {lab_pin.sym} 3320 720 0 1 {name=l296 lab=vss}
-T {ok1 low while en is low (vs decays slowly)} 3380 700 0 0 0.25 0.25 {}
+T {holds ok1 low while en is low, so no level left from the last enable reaches MLS} 3380 700 0 0 0.25 0.25 {}
 T {VDDL side: x pulled low only by ok1 and en together; vddh_ok low whenever VDDH or en is absent} 4400 -1160 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4400 -1100 0 0 {name=MLS
 l=0.45u
