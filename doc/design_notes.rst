@@ -1397,7 +1397,11 @@ Time of each bench, routed sequencer and the VDDH detector's configuration
    ``signoff/rld.toml``
    1,232 s, its faults 172 s of it; beside it ``rld_vddh_detect.toml`` 217 s,
    ``rld_amp.toml`` 14 s, ``rld_bias.toml`` 12 s, ``rld_ls.toml`` 11 s,
-   ``rld_pre.toml`` 20 s and ``rld_vddl_detect.toml`` 12 s. With the drawn
+   ``rld_pre.toml`` 20 s and ``rld_vddl_detect.toml`` 12 s. The CI run of
+   50b42c4 (the same circuits and benches; comments and one row's wording
+   changed), alone on the machine, took 21.1 minutes (1,263 s):
+   ``signoff/rld.toml`` 1,107 s, ``rld_vddh_detect.toml`` 186 s beside it,
+   the other leaves 9 to 18 s, and the same figures. With the drawn
    detector in every whole-circuit row (its first drawing, 116 resistor
    segments), the whole driver's sign-off passed 30 minutes before its rows
    were half done; with 44 segments (CI run of 83e12c3) the whole CI took

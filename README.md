@@ -39,8 +39,8 @@ slowly for the wake-up, so bring VDDH up before en.
 ## Results
 
 Every figure below comes from the whole sign-off as CI runs it: `bash .ci/run` on a fresh
-clone of commit 3912249 (later commits change only documents, comments and one row's
-description), which ran
+clone of commit 50b42c4 (a run on 3912249, whose circuits and benches are the same, gave the
+same figures), which ran
 `signoff run` on each of the seven configurations in `signoff/`: `rld.toml` (the whole
 driver), `rld_amp.toml` (the amplifier core) and one for each other drawn leaf,
 `rld_bias.toml`, `rld_ls.toml`, `rld_pre.toml`, `rld_vddl_detect.toml` and
@@ -138,11 +138,11 @@ The model agrees with the transistors' fast-mode settling within 1.9% at every c
 (`make model_records`: 72 steps between every pair of input levels in each mode, and 200 frames
 with level steps and mode changes) found no miss at any corner.
 
-CI took 23.7 minutes on 8 cores on the clone of 3912249 (`bash .ci/run`, empty HOME; a few
-single-thread scratch runs shared the machine in its first two minutes): build, rule check and the measurement tests (run side by side) about 3
-minutes, `signoff/rld.toml` 20.5 minutes (1,232 s; its faults 172 s), and beside it the
-leaves' configurations one after another: `rld_vddh_detect.toml` 217 s and each other leaf's
-11 to 20 seconds. The crossing runs (`make crossings`, outside CI) are in the design notes
+CI took 21.1 minutes on 8 cores on the clone of 50b42c4 (`bash .ci/run`, empty HOME, alone on
+the machine; 23.7 minutes on 3912249): build, rule check and the measurement tests (run side by
+side) about 2.5 minutes, `signoff/rld.toml` 18.5 minutes (1,107 s), and beside it the leaves'
+configurations one after another: `rld_vddh_detect.toml` 186 s and each other leaf's 9 to 18
+seconds. The crossing runs (`make crossings`, outside CI) are in the design notes
 (`doc/design_notes.rst`), with each bench's CPU time per corner.
 
 ## Set-up
