@@ -461,11 +461,12 @@ Power-down
    and precharge switches open. Once the synchronisers have cleared, the
    sequencer's clock stops in a low phase of clk, and no cell of the
    sequencer toggles while en stays low: clk reaches only one AND and one
-   NOR gate, whose outputs hold. The line keeps its charge: it steps by about
-   25 mV at power-down (16 to 33 mV over the corners, schematic), because the
-   output stage's two halves turn off a nanosecond apart before the output
-   switch has opened, and it then holds behind the open switches. The next
-   wake precharges it.
+   NOR gate, whose outputs hold. The line keeps its charge: it steps down by
+   a few tens of millivolts at power-down (16 to 33 mV over the corners on
+   the schematic at vin = 1.2 V, and more on the extracted layout and at
+   vin = 0.8 V), because the output stage's two halves turn off a nanosecond
+   apart before the output switch has opened, and it then holds behind the
+   open switches. The next wake precharges it.
 
 Power-up
    VDDH may come up before VDDL. While VDDL is absent, a shared detector
@@ -478,7 +479,11 @@ Power-up
    takes 4.6 to 8.4 us to reach half of VDDH (detector bench), so power the
    driver down (en low) before VDDL is removed. Do not drive vin above VDDH
    while VDDH ramps: the precharge switch's PMOS body diode would tie vin to
-   VDDH through the source's 1 kohm.
+   VDDH through the source's 1 kohm. Hold rst_n low until VDDL is up.
+   Without a reset the sequencer can power up with pre or ready high, and
+   either then stays high while en is low, until en next rises: the
+   precharge switch stays closed between vin and the line, or ready reads
+   high with the driver powered down.
 
 Precharge switch
    The switch's on-resistance is 85 to 253 ohm over vin = 0.8 to 1.6 V across
@@ -683,9 +688,11 @@ it leaves out:
   spread, -5.6 to +7.0 mV (mean +/- 3 sigma), is not in the model.
 * The line holds exactly while the output switch is open, and takes the
   parked amplifier's level at once when it closes. The transistors' line
-  steps by 16 to 33 mV at power-down, moves by up to 7.3 mV while the
-  amplifier wakes, and is kicked by a few mV as the switches change over at
-  PRE's end (see the wake-up curve).
+  steps down by a few tens of millivolts at power-down (16 to 33 mV over the
+  corners on the schematic at vin = 1.2 V, and more on the extracted layout
+  and at vin = 0.8 V), moves by up to 7.3 mV while the amplifier wakes,
+  and is kicked by a few mV as the switches change over at PRE's end (see
+  the wake-up curve).
 * i_vddl covers the level shifters and detector only. The sequencer's own
   VDDL current (0.69 uA idle at ff, 85 C, VDDL 1.32 V, its clock stopped,
   ``make seq_idle``) is not in the model; the pd bench gives the whole IP's
