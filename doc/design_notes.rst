@@ -1401,7 +1401,11 @@ Time of each bench, routed sequencer and the VDDH detector's configuration
    50b42c4 (the same circuits and benches; comments and one row's wording
    changed), alone on the machine, took 21.1 minutes (1,263 s):
    ``signoff/rld.toml`` 1,107 s, ``rld_vddh_detect.toml`` 186 s beside it,
-   the other leaves 9 to 18 s, and the same figures. With the drawn
+   the other leaves 9 to 18 s, and the same figures. The CI run of 7a2f2af
+   (datasheet wording only) took 26.4 minutes (1,586 s): ``signoff/rld.toml``
+   1,385 s (rows 1,195 s, faults 189 s), ``rld_vddh_detect.toml`` 242 s beside
+   it, the other leaves 11 to 22 s; the same rows passed and powerorder stayed
+   open (the rows' figures were not compared with 50b42c4's). With the drawn
    detector in every whole-circuit row (its first drawing, 116 resistor
    segments), the whole driver's sign-off passed 30 minutes before its rows
    were half done; with 44 segments (CI run of 83e12c3) the whole CI took
