@@ -1405,7 +1405,13 @@ Time of each bench, routed sequencer and the VDDH detector's configuration
    (datasheet wording only) took 26.4 minutes (1,586 s): ``signoff/rld.toml``
    1,385 s (rows 1,195 s, faults 189 s), ``rld_vddh_detect.toml`` 242 s beside
    it, the other leaves 11 to 22 s; the same rows passed and powerorder stayed
-   open (the rows' figures were not compared with 50b42c4's). With the drawn
+   open (the rows' figures were not compared with 50b42c4's). The CI run of
+   6058321 (the same circuits; a design-notes paragraph added) on another
+   host with 8 cores (Intel Xeon at 2.0 GHz), alone on it, took 45.1 minutes
+   (2,707 s), over the 30-minute aim: ``signoff/rld.toml`` 2,334 s (rows
+   2,000 s, faults 333 s), ``rld_vddh_detect.toml`` 523 s beside it, the
+   other leaves 23 to 43 s, 1.6 to 2.3 times the run of 7a2f2af; the same
+   rows passed and powerorder stayed open. With the drawn
    detector in every whole-circuit row (its first drawing, 116 resistor
    segments), the whole driver's sign-off passed 30 minutes before its rows
    were half done; with 44 segments (CI run of 83e12c3) the whole CI took
