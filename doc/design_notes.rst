@@ -1405,13 +1405,17 @@ Time of each bench, routed sequencer and the VDDH detector's configuration
    (datasheet wording only) took 26.4 minutes (1,586 s): ``signoff/rld.toml``
    1,385 s (rows 1,195 s, faults 189 s), ``rld_vddh_detect.toml`` 242 s beside
    it, the other leaves 11 to 22 s; the same rows passed and powerorder stayed
-   open (the rows' figures were not compared with 50b42c4's). The CI run of
-   6058321 (the same circuits; a design-notes paragraph added) on another
-   host with 8 cores (Intel Xeon at 2.0 GHz), alone on it, took 45.1 minutes
-   (2,707 s), over the 30-minute aim: ``signoff/rld.toml`` 2,334 s (rows
-   2,000 s, faults 333 s), ``rld_vddh_detect.toml`` 523 s beside it, the
-   other leaves 23 to 43 s, 1.6 to 2.3 times the run of 7a2f2af; the same
-   rows passed and powerorder stayed open. With the drawn
+   open (the rows' figures were not compared with 50b42c4's). The CI run
+   of 6058321 (a design-notes paragraph added) took 27.0 minutes (1,618 s)
+   on the same host, and 45.1 minutes (2,707 s) alone on another host
+   with 8 cores (Intel Xeon at 2.0 GHz): each configuration took 1.6 to 2.3
+   times as long (``signoff/rld.toml`` 1,420 s and 2,334 s,
+   ``rld_vddh_detect.toml`` 233 s and 523 s, the other leaves 12 to 23 s and
+   23 to 43 s). On that host the CI run of 48d7ae5 (CI times in the README
+   and these notes only) took 47.9 minutes (2,872 s), over the 30-minute aim:
+   ``signoff/rld.toml`` 2,454 s (rows 2,152 s, faults 302 s),
+   ``rld_vddh_detect.toml`` 468 s, the other leaves 18 to 35 s; the same rows
+   passed and powerorder stayed open. With the drawn
    detector in every whole-circuit row (its first drawing, 116 resistor
    segments), the whole driver's sign-off passed 30 minutes before its rows
    were half done; with 44 segments (CI run of 83e12c3) the whole CI took

@@ -142,10 +142,11 @@ CI took 21.1 minutes on 8 cores on the clone of 50b42c4 (`bash .ci/run`, empty H
 the machine; 23.7 minutes on 3912249): build, rule check and the measurement tests (run side by
 side) about 2.5 minutes, `signoff/rld.toml` 18.5 minutes (1,107 s), and beside it the leaves'
 configurations one after another: `rld_vddh_detect.toml` 186 s and each other leaf's 9 to 18
-seconds. On another host with 8 cores (Intel Xeon at 2.0 GHz), where every configuration took
-1.6 to 2.3 times as long, the CI run of 6058321 (datasheet wording since 50b42c4) took 45.1
-minutes, over the 30-minute aim: `signoff/rld.toml` 38.9 minutes (2,334 s). The crossing runs (`make crossings`, outside CI) are in the design notes
-(`doc/design_notes.rst`), with each bench's CPU time per corner.
+seconds. On another host with 8 cores (Intel Xeon at 2.0 GHz) the same circuits and benches
+(CI run of 48d7ae5) took 47.9 minutes, over the 30-minute aim: `signoff/rld.toml` 40.9 minutes
+(2,454 s); each configuration there took 1.6 to 2.3 times as long. The crossing runs
+(`make crossings`, outside CI) are in the design notes (`doc/design_notes.rst`), with each
+bench's CPU time per corner.
 
 ## Set-up
 
